@@ -1,0 +1,24 @@
+// =============================================================================
+// prolux_decoder_cosim.sv: decoder ports as vectors for d_cosim
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+// d_cosim takes one input and one output vector, so the ports are packed here.
+module prolux_decoder_cosim (
+    input  logic [2:0]  inputs,
+    output logic [11:0] outputs
+);
+
+    prolux_decoder decoder (
+        .rx_clk      (inputs[0]),
+        .rx_data     (inputs[1]),
+        .rst_n       (inputs[2]),
+        .frame_start (outputs[0]),
+        .byte_data   (outputs[8:1]),
+        .byte_valid  (outputs[9]),
+        .frame_end   (outputs[10]),
+        .code_error  (outputs[11])
+    );
+
+endmodule

@@ -1,0 +1,1 @@
+"""prolux bench and measurement code."""

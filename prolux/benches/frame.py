@@ -1,0 +1,53 @@
+# =============================================================================
+# frame.py: 40-bit frame through the receiver and decoder
+# =============================================================================
+
+import sys
+
+from .. import biterrors, linecode, logic, receiver, spice, trim, vcd
+
+
+def main():
+    corner = spice.environment()
+    folder = corner["dir"]
+    ipeak = spice.parameter(corner, "ipeak")
+    pedestal = spice.parameter(corner, "pedestal")
+    header = open(corner["header"]).read()
+
+    code, delays = trim.search(header, corner["netlist"], folder)
+    image = logic.compile_decoder(folder)
+
+    frame = linecode.frame_bits()
+    bits, first = receiver.stream(frame)
+    deck, starts, _ = receiver.deck(
+        "frame bench", corner, bits, ipeak, pedestal, code,
+        control=logic.record_command("frame.vcd"),
+        extra=logic.cosim_lines(image))
+    spice.run(deck, folder, "frame")
+
+    changes = vcd.read(folder / "frame.vcd")
+    rising = vcd.edges(changes["d_clk"])
+    falling = vcd.edges(changes["d_clk"], rising=False)
+    data = [vcd.value_at(changes["d_data"], time) for time in falling]
+    events = biterrors.recovered_bits(rising, falling, data)
+    sent = [int(bit) for bit in frame]
+    errors = biterrors.count_errors(
+        sent, starts[first:first + len(frame)], linecode.BIT_PERIOD, events)
+    result = logic.decoded(changes)
+
+    print(f"trim_code = {code}")
+    print(f"td_trim_ns = {delays[code] * 1e9:.1f}")
+    print(f"bytes_decoded = {len(result['bytes'])}")
+    print("decoded: " + " ".join(f"0x{byte:02X}" for byte in result["bytes"]))
+    print(f"frame_start_seen = {int(result['start'])}")
+    print(f"frame_end_seen = {int(result['end'])}")
+    print(f"code_error_seen = {int(result['error'])}")
+    print(f"bit_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"frame: {error}", file=sys.stderr)
+        sys.exit(1)

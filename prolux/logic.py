@@ -1,0 +1,74 @@
+# =============================================================================
+# logic.py: decoder inside ngspice through d_cosim
+# =============================================================================
+
+import subprocess
+
+from . import spice
+
+SOURCES = ["rtl/prolux_decoder.sv", "benches/logic/prolux_decoder_cosim.sv"]
+RESET_RELEASE = 3e-6
+OUTPUTS = (["d_error", "d_end", "d_valid"]
+           + [f"d_byte{k}" for k in range(7, -1, -1)] + ["d_start"])
+
+
+def compile_decoder(folder):
+    """Icarus image of the decoder for ivlng."""
+    image = folder / "decoder.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image)]
+        + [str(spice.ROOT / source) for source in SOURCES],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("iverilog: " + result.stderr.strip())
+    return image
+
+
+def cosim_lines(image):
+    """Bridges and the decoder; ngspice lists a vector's bits MSB first."""
+    return f"""
+* decoder and its power-on reset
+vreset  rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 10e-9:.4e} {{vdd}})
+.model  logic_in adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}}
+abridge [rx_clk rx_data rst_n] [d_clk d_data d_rst_n] logic_in
+adecode [d_rst_n d_data d_clk] [{' '.join(OUTPUTS)}] decoder
+.model  decoder d_cosim simulation="ivlng" sim_args=["{image}"]
+"""
+
+
+def record_command(name):
+    return f"eprvcd d_clk d_data d_rst_n {' '.join(OUTPUTS)} > {name}"
+
+
+def decoded(changes):
+    """Bytes strobed by byte_valid, and whether start, end and error were seen."""
+    for name in ["d_clk", "d_data"] + OUTPUTS:
+        if name not in changes:
+            raise ValueError(f"signal {name} missing from the record")
+    data = []
+    for time, value in changes["d_valid"]:
+        if value != 1:
+            continue
+        byte = 0
+        for k in range(8):
+            bit = latest(changes[f"d_byte{k}"], time)
+            if bit is None:
+                raise ValueError(f"byte bit {k} unknown at {time:.3e} s")
+            byte |= bit << k
+        data.append(byte)
+    return {
+        "bytes": data,
+        "start": any(value == 1 for _, value in changes["d_start"]),
+        "end": any(value == 1 for _, value in changes["d_end"]),
+        "error": any(value == 1 for _, value in changes["d_error"]),
+    }
+
+
+def latest(changes, time):
+    """Value at a time, changes at that same time included."""
+    value = None
+    for when, level in changes:
+        if when > time:
+            break
+        value = level
+    return value

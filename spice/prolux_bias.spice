@@ -1,0 +1,49 @@
+* ==============================================================================
+* prolux_bias.spice: constant-gm bias with start-up
+* ==============================================================================
+
+.include prolux_delayref.spice
+
+.subckt prolux_bias vdd vss vbp vbn vbpd vbnd
+
+* ---- Constant-gm core ---------------------------------------------------------
+
+* mirror pair
+xm3a vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ unit PMOS, vbp line
+xm3b vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ second unit, doubles gm on vbp
+xm4  vbn   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ unit PMOS, feeds xm1
+
+* gm pair, 16 units against 1 unit at twice its current
+xm1  vbn   vbn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ unit NMOS, vbn line
+xm2  vbp   vbn   src  vss sky130_fd_pr__nfet_01v8 w=16 l=4
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                 $ 16 units at twice the current
+
+* core resistor, 448 kOhm in eight segments
+xr1  src   r1    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr2  r1    r2    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr3  r2    r3    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr4  r3    r4    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr5  r4    r5    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr6  r5    r6    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr7  r6    r7    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+xr8  r7    vss   vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
+
+* ---- Start-up -----------------------------------------------------------------
+
+* The start node is pulled up by the supply ramp through xcs and discharged by
+* xmd once the core conducts, so the start-up draws no current after start.
+xcs  kick  vdd  sky130_fd_pr__cap_mim_m3_1 w=5 l=5              $ 50 fF, ten times the kick node parasitics
+xmd  kick  vbn   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 4 units, clears kick within 1 us of start
+xms  vbp   kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                   $ small, pulls vbp low while kick is high
+
+* ---- Delay line reference --------------------------------------------------------
+
+xdref vdd vss vbpd vbnd prolux_delayref
+
+.ends prolux_bias
