@@ -8,29 +8,27 @@ bias_startup: prolux_bias start-up from a supply ramp
 vsupply vramp 0   pwl(0 0 {tramp} {vdd})
 rsupply vramp vdd 10
 
-* ---- Bias under test ------------------------------------------------------------
+.include spice/prolux_rx.spice
 
-xbias   vdd 0 vbp vbn vbpd vbnd prolux_bias
+* ---- Receiver in the dark -----------------------------------------------------------
 
-* ---- Line loads -----------------------------------------------------------------
-
-* Gate capacitance of the starving devices planned on each line (4.5 uA of
-* units at about 34 fF per NMOS unit and 68 fF per PMOS unit), standing in
-* for the receiver's blocks.
-cl_vbn  vbn 0   1.5p
-cl_vbp  vbp vdd 3p
+* The bias under test is the receiver's own, loaded by every block it feeds.
+xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
+xrx     vdd 0 pd 0 0 0 rx_pulse rx_clk rx_data prolux_rx
+clogic_clk  rx_clk  0 5f
+clogic_data rx_data 0 5f
 
 * ---- Settling -------------------------------------------------------------------
 
-* The core current is read as the voltage across its resistor (v(xbias.src)),
-* which is proportional to it. A core that never starts reports the run length.
+* The core current is read as the voltage across its resistor, which is
+* proportional to it. A core that never starts reports the run length.
 .control
 set num_threads=1
-save v(xbias.src) i(vsupply)
+save v(xrx.xbias.src) i(vsupply)
 tran 20n 60u 0 20n
 
 let tstop    = 60e-6
-let vcore    = v(xbias.src)
+let vcore    = v(xrx.xbias.src)
 let vfinal   = vcore[length(vcore) - 1]
 
 if vfinal < 0.03

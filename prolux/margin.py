@@ -33,11 +33,12 @@ def bit_margins(sent, starts, period, pulse_rising, pulse_falling, clock_rising)
         rise = first_in(pulse_rising, start, start + period)
         fall = first_after(pulse_falling, rise) if rise is not None else None
         sample = first_in(clock_rising, start, start + period)
-        if rise is None or fall is None or sample is None:
-            results.append({"bit": bit, "margin": None, "width": None, "delay": None})
+        width = fall - rise if fall is not None else None
+        if width is None or sample is None:
+            results.append({"bit": bit, "margin": None, "width": width, "delay": None})
             continue
         margin = fall - sample if bit == 1 else sample - fall
-        results.append({"bit": bit, "margin": margin, "width": fall - rise,
+        results.append({"bit": bit, "margin": margin, "width": width,
                         "delay": sample - rise})
     return results
 

@@ -35,16 +35,17 @@ def stream(payload_bits):
     return bits, len(settle)
 
 
-def deck(title, corner, bits, ipeak, pedestal, code, control, extra=""):
+def deck(title, corner, bits, ipeak, pedestal, code, control, extra="", top=None):
     """Receiver, photodiode model, supply ramp, light and trim ties."""
     header = open(corner["header"]).read()
+    top = top or spice.ROOT / "spice" / "prolux_rx.spice"
     pwl, starts = light_pwl(bits, FIRST_PULSE, ipeak, pedestal)
     trims = ["vdd" if (code >> k) & 1 else "0" for k in range(3)]
     stop = starts[-1] + linecode.BIT_PERIOD
     text = f"""* {title}
 {header}
 .include {corner['netlist']}
-.include {spice.ROOT / 'spice' / 'prolux_rx.spice'}
+.include {top}
 
 * supply ramp from 0
 vdd     vdd 0 pwl(0 0 {RAMP_TIME:.3e} {{vdd}})

@@ -45,10 +45,12 @@ xu9  s2_in s2_out vdd vss vss vbn prolux_csinv
 * ---- Slicing offset units -------------------------------------------------------
 
 * These units have their NMOS source off and add PMOS width only. The lower
-* current density lifts the stage 2 trip point above the first limiter
-* threshold, which holds rx_pulse low in the dark.
+* current density lifts the stage 2 trip point about 5 mV above the first
+* limiter threshold, referred to s2_in, which holds rx_pulse low in the dark.
+* Five units leave 3.8 mV after six times the rms noise, and more units shorten
+* the received one.
 xo0  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
++ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ 5 units, 4.8 mV offset at tt
 xo1  s2_in s2_out vdd vss vss vss prolux_csinv
 + wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
 xo2  s2_in s2_out vdd vss vss vss prolux_csinv
@@ -56,16 +58,6 @@ xo2  s2_in s2_out vdd vss vss vss prolux_csinv
 xo3  s2_in s2_out vdd vss vss vss prolux_csinv
 + wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
 xo4  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo5  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo6  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo7  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo8  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo9  s2_in s2_out vdd vss vss vss prolux_csinv
 + wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
 
 * ---- Estimated parasitics -------------------------------------------------------

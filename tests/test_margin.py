@@ -73,3 +73,11 @@ def test_garbled_input_fails():
         bit_margins([1, 0], [0], PERIOD, [], [], [])
     with pytest.raises(ValueError):
         summary([], PERIOD)
+
+
+def test_width_kept_when_the_clock_edge_is_missing():
+    sent = [0, 1]
+    starts, rising, falling, clock = received(sent, [0.45e-6, 1.5e-6], 1.0e-6)
+    found = summary(bit_margins(sent, starts, PERIOD, rising, falling, clock[1:]), PERIOD)
+    assert found["widest_zero"] == pytest.approx(0.45e-6)
+    assert found["missing"] == 1

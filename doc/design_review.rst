@@ -1,0 +1,133 @@
+===============================
+prolux design review findings
+===============================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation only. The findings below were each shown with a failing case and
+fixed in the plan, and no limit of the specification was eased. A second
+reading of the plan later added three cases on the logic and the dark
+receiver, listed in section 2.
+
+The table below gives each finding with its severity, its fix and the bench
+or run that now covers it. A run named here is a bench of
+``signoff/prolux.toml``. Where that run does not exist yet, the row says so
+and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A TIA starved on the PMOS side caps the current that returns the
+       photocurrent through Rf. At 2.9 uA of pedestal and peak, pd is pulled
+       below ground, the diode conducts and the loop opens.
+     - critical
+     - The TIA is starved on the NMOS side only. The PMOS carries the dark
+       current and all of the photocurrent.
+     - tia_loop at iph = 2.9 uA on every corner, which prints the operating
+       points of pd and tia_out; frame with the 2 uA pedestal.
+   * - 2
+     - Without a capacitor across Rf, the TIA loop has about 30 deg of phase
+       margin at 2.9 uA at ss_cold.
+     - critical
+     - A MIM Cf of about 55 fF across Rf. tia_loop loads the TIA with the
+       real stage 2 input (Cc bottom plate, stage 2, limiter).
+     - tia_loop, dark and 2.9 uA, every corner.
+   * - 3
+     - A cell starved on both sides has no defined threshold, so the slicing
+       offset of the first limiter stage reaches about 34 mV at 3 sigma
+       referred to stage 2, more than the signal at the end of a long pulse.
+     - critical
+     - Stage 2 and the first two limiter stages are starved on the NMOS side
+       only, so stage 2's rest point is the limiter threshold by
+       construction.
+     - sampling_mismatch (30 samples, 3 sigma); the sampling bench prints
+       the slicing offset between stage 2 and the first limiter stage.
+   * - 4
+     - Binary current trim cannot cover the 0.74 to 1.32 spread of the RC
+       product in seven steps with the residual allowed.
+     - major
+     - Trim by binary-weighted MIM units on a base of nine units, so the
+       delay is linear in the code.
+     - sampling at every corner prints the chosen code and t_d after trim.
+   * - 5
+     - The delay of a cell starved on both sides is set by
+       C (2 VDD - V_SG,p - V_GS,n) / I, so a supply-tracking current leaves
+       the threshold terms and t_d falls to about 0.77 us at ss_cold.
+     - major
+     - The delay current is made by a res_high_po across replicas of the
+       switching devices, I = (2 VDD - V_SG,p - V_GS,n) / R.
+     - sampling at ss_cold and ff_hot.
+   * - 6
+     - The receiver and about 1,500 kit-cell transistors in one transient
+       would come close to the 30-minute limit of a run.
+     - major
+     - The power bench simulates the receiver, records rx_clk and rx_data,
+       and then simulates the kit-cell logic from the records.
+     - power, run time in the CI log.
+   * - 7
+     - A whole frame for each of the 33 sampling runs would cost about 130
+       CPU minutes.
+     - major
+     - Trim search on the delay line alone, margins on a short worst-case
+       pattern.
+     - CI wall time of the whole sign-off run.
+   * - 8
+     - A payload of 0x00 and 0xFF runs keeps a 42 % duty and never drives
+       the coupling baseline to its extremes, so a model without baseline
+       wander would pass.
+     - major
+     - The payload alternates runs of 0x07 with runs of 0x1E and 0x12.
+     - payload_model, not built yet (pending).
+
+2. Cases from the second reading
+================================
+
+The table below lists the three later cases and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - In the dark, stage 2 rests at the limiter threshold. Noise and a small
+       offset then make rx_pulse chatter, and every chatter pulse clocks a
+       random bit into the decoder, so a false J K and a false hard reset
+       follow.
+     - major
+     - A deliberate slicing offset holds rx_pulse low in the dark. Stage 2
+       has extra PMOS units without a current source, which lift its rest
+       point above the first limiter threshold.
+     - The dark bench (offset, .noise estimate, rx_pulse level) and the
+       offset print of the sampling bench.
+   * - 10
+     - If the mote drives rst_n from its system reset, the hard reset that
+       frame_start requests clears the decoder and the payload is lost.
+     - major
+     - rst_n is the power-on reset of the decoder and frame_start must never
+       drive it.
+     - Logic bench with the mote's hard reset modelled, not built yet
+       (pending).
+   * - 11
+     - The decoder is clocked only by received pulses. A decoder that
+       registers T R and raises frame_end one clock later never shows it,
+       and one that holds frame_end high repeats it.
+     - major
+     - frame_end is a one-clock strobe raised on the last bit of R. The
+       transmitter sends at least two idle symbols after T R, in which
+       frame_end rises and clears.
+     - frame bench (two idle symbols after T R, frame_end seen); the logic
+       bench that ends its stream there is not built yet (pending).

@@ -1,0 +1,158 @@
+# =============================================================================
+# power.py: active power of the receiver and its logic
+# =============================================================================
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import cells2spice, linecode, logic, power, receiver, spice, trim, waveform
+
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DRIVER = "sky130_fd_sc_hd__inv_1"
+OUTPUT_LOAD = "3f"
+PWL_TOLERANCE = 1e-3
+LOGIC_OUTPUTS = (["frame_start"] + [f"byte{k}" for k in range(8)]
+                 + ["byte_valid", "frame_end", "code_error"])
+
+
+# ---- Receiver ------------------------------------------------------------------
+
+def receiver_run(corner, code, ipeak, pedestal):
+    frame = linecode.frame_bits()
+    bits, first = receiver.stream(frame)
+    deck, starts, stop = receiver.deck(
+        "power bench, receiver", corner, bits, ipeak, pedestal, code,
+        control="wrdata receiver.txt v(rx_clk) v(rx_data) i(vdd)")
+    spice.run(deck, corner["dir"], "receiver")
+    time, (clock, data, current) = spice.read_table(corner["dir"] / "receiver.txt", 3)
+    return time, clock, data, current, starts[first], stop
+
+
+# ---- Logic as kit cells ----------------------------------------------------------
+
+def synthesise(folder):
+    if not os.environ.get("PDK_ROOT"):
+        raise spice.SimulationError("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"]) / CELL_LIBRARY
+    if not library.exists():
+        raise spice.SimulationError(f"no cell library {library}")
+    environment = dict(os.environ, SYNTH_OUT=str(folder), TMPDIR="/tmp")
+    result = subprocess.run(
+        ["yosys", "-q", "-c", str(spice.ROOT / "synth" / "prolux_decoder.tcl")],
+        cwd=spice.ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    (folder / "synth.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"yosys exited {result.returncode}, see {folder / 'synth.log'}")
+
+    netlist = json.loads((folder / "prolux_decoder.json").read_text())
+    ports_of = cells2spice.cell_ports(library.read_text())
+    cells = folder / "prolux_decoder.spice"
+    cells.write_text(cells2spice.convert(netlist, ports_of, "prolux_decoder"))
+    return library, cells
+
+
+def driver(name, source_points, node):
+    """A recorded waveform through two kit inverters.
+
+    The first inverter runs from its own supply. The second runs from the
+    logic supply, so logic_uw includes charging the decoder's input pins,
+    which the receiver outputs would do in the macro."""
+    return (f"v{name}  {name}_source 0 {power.pwl_text(source_points)}\n"
+            f"x{name}_a {name}_source 0 0 vdrive vdrive {name}_inverted {DRIVER}\n"
+            f"x{name}_b {name}_inverted 0 0 vlogic vlogic {node} {DRIVER}\n")
+
+
+def logic_deck(corner, library, cells, time, clock, data, stop):
+    header = open(corner["header"]).read()
+    vdd = corner["vdd"]
+    release = [(0.0, 0.0), (logic.RESET_RELEASE, 0.0),
+               (logic.RESET_RELEASE + 10e-9, vdd), (stop, vdd)]
+    clock_points = power.pwl_points(time, clock, PWL_TOLERANCE)
+    data_points = power.pwl_points(time, data, PWL_TOLERANCE)
+    loads = "".join(f"cload_{name} {name} 0 {OUTPUT_LOAD}\n" for name in LOGIC_OUTPUTS)
+    saves = " ".join(f"v({name})" for name in LOGIC_OUTPUTS)
+    return f"""* power bench, decoder as kit cells
+{header}
+.include {library}
+.include {cells}
+
+* supplies
+vlogic  vlogic 0 {{vdd}}
+vdrive  vdrive 0 {{vdd}}
+
+* recorded receiver outputs and power-on reset
+{driver("clock", clock_points, "rx_clk")}
+{driver("data", data_points, "rx_data")}
+{driver("reset", release, "rst_n")}
+* decoder
+xdecoder rx_clk rx_data rst_n {' '.join(LOGIC_OUTPUTS)} vlogic 0 prolux_decoder
+{loads}
+.save i(vlogic) {saves}
+.control
+tran 10n {stop:.4e} 0 10n
+wrdata logic.txt i(vlogic) {saves}
+.endc
+.end
+"""
+
+
+# ---- Bench ---------------------------------------------------------------------
+
+def main():
+    corner = spice.environment()
+    folder = corner["dir"]
+    ipeak = spice.parameter(corner, "ipeak")
+    pedestal = spice.parameter(corner, "pedestal")
+    vdd = corner["vdd"]
+    level = vdd / 2
+    header = open(corner["header"]).read()
+
+    code, _ = trim.search(header, corner["netlist"], folder)
+
+    time, clock, data, current, start, stop = receiver_run(corner, code, ipeak, pedestal)
+    analog = power.average_power(time, current, vdd, start, stop)
+    clock_rising, _ = waveform.crossings(time, clock, level)
+    clock_edges = sum(1 for when in clock_rising if start <= when <= stop)
+    if clock_edges == 0:
+        raise spice.SimulationError("rx_clk has no edge in the window")
+    expected = power.decode_stream(
+        power.sampled_bits(time, clock, data, level, after=logic.RESET_RELEASE))
+    if expected["starts"] == 0:
+        raise spice.SimulationError("no start symbol in the received stream, "
+                                    "so the logic was never exercised")
+
+    library, cells = synthesise(folder)
+    spice.run(logic_deck(corner, library, cells, time, clock, data, stop), folder, "logic")
+    logic_time, columns = spice.read_table(folder / "logic.txt", 1 + len(LOGIC_OUTPUTS))
+    traces = dict(zip(LOGIC_OUTPUTS, columns[1:]))
+    digital = power.average_power(logic_time, columns[0], vdd, start, stop)
+
+    # gate-level outputs against the record
+    starts_seen, _ = waveform.crossings(logic_time, traces["frame_start"], level)
+    found = power.strobed_bytes(logic_time, traces["byte_valid"],
+                                [traces[f"byte{k}"] for k in range(8)], level)
+    if len(starts_seen) != expected["starts"] or found != expected["bytes"]:
+        raise spice.SimulationError(
+            f"gate-level decoder gave {len(starts_seen)} starts and bytes {found}, "
+            f"the received stream holds {expected['starts']} and {expected['bytes']}")
+
+    print(f"trim_code = {code}")
+    print(f"rx_clk_edges = {clock_edges}")
+    print(f"logic_bytes = {len(found)}")
+    print("logic decoded: " + " ".join(f"0x{byte:02X}" for byte in found))
+    print(f"window_us = {(stop - start) * 1e6:.3f}")
+    print(f"analog_uw = {analog * 1e6:.3f}")
+    print(f"logic_uw = {digital * 1e6:.3f}")
+    print(f"active_uw = {(analog + digital) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError, KeyError,
+            subprocess.SubprocessError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+# =============================================================================
+# sampling.py: sampling margin on a worst-case pattern
+# =============================================================================
+
+import sys
+
+from .. import linecode, margin, receiver, spice, trim, waveform
+
+# Eight long pulses pull the coupled baseline one way, three short ones the
+# other, and the lone pulses on either side see the largest distortion.
+PATTERN = "0" + "1" * 8 + "000" + "1"
+SWEEP = 0.3
+
+
+def sliced_top(folder):
+    """The top level with a 0 V source between stage 2 and the limiter."""
+    text = (spice.ROOT / "spice" / "prolux_rx.spice").read_text()
+    old = "xlimit  s2_out rx_pulse"
+    if text.count(old) != 1:
+        raise spice.SimulationError("limiter instance not found in prolux_rx")
+    text = text.replace(old, "vslice  s2_out lim_in dc 0\nxlimit  lim_in rx_pulse")
+    path = folder / "prolux_rx_sliced.spice"
+    path.write_text(text)
+    return path
+
+
+def slicing_offset(sweep, output, threshold):
+    """Stage 2 rest level less the limiter's input threshold, from a sweep of
+    the break source (positive holds rx_pulse low in the dark)."""
+    if not sweep or abs(sweep[0] + SWEEP) > 1e-9 or abs(sweep[-1] - SWEEP) > 1e-9:
+        raise spice.SimulationError("slicing sweep does not span the break source range")
+    rising, falling = waveform.crossings(sweep, output, threshold)
+    found = rising + falling
+    if len(found) != 1:
+        raise spice.SimulationError(
+            f"rx_pulse crosses {len(found)} times in the slicing sweep")
+    return found[0]
+
+
+def main():
+    corner = spice.environment()
+    folder = corner["dir"]
+    ipeak = spice.parameter(corner, "ipeak")
+    pedestal = spice.parameter(corner, "pedestal")
+    vdd = corner["vdd"]
+    header = open(corner["header"]).read()
+
+    code, delays = trim.search(header, corner["netlist"], folder)
+
+    settle = linecode.IDLE * receiver.SETTLE_SYMBOLS
+    bits = settle + PATTERN
+    # The sweep needs the supply at its final value, not the ramp's start.
+    control = (f"wrdata pulses.txt v(rx_pulse) v(rx_clk)\n"
+               f"alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]\n"
+               f"dc v.xrx.vslice {-SWEEP} {SWEEP} 1m\n"
+               f"wrdata slicing.txt v(rx_pulse)\n")
+    deck, starts, _ = receiver.deck(
+        "sampling bench", corner, bits, ipeak, pedestal, code, control=control,
+        top=sliced_top(folder))
+    spice.run(deck, folder, "sampling")
+
+    time, (pulse, clock) = spice.read_table(folder / "pulses.txt", 2)
+    pulse_rising, pulse_falling = waveform.crossings(time, pulse, vdd / 2)
+    clock_rising, _ = waveform.crossings(time, clock, vdd / 2)
+    sent = [int(bit) for bit in PATTERN]
+    results = margin.bit_margins(
+        sent, starts[len(settle):], linecode.BIT_PERIOD,
+        pulse_rising, pulse_falling, clock_rising)
+    found = margin.summary(results, linecode.BIT_PERIOD)
+
+    sweep, (output,) = spice.read_table(folder / "slicing.txt", 1)
+    offset = slicing_offset(sweep, output, vdd / 2)
+
+    def ns(value):
+        return "nan" if value is None else f"{value * 1e9:.1f}"
+
+    print(f"trim_code = {code}")
+    print(f"td_trim_ns = {delays[code] * 1e9:.1f}")
+    print(f"td_ns = {ns(found['delay'])}")
+    print(f"widest_zero_ns = {ns(found['widest_zero'])}")
+    print(f"narrowest_one_ns = {ns(found['narrowest_one'])}")
+    print(f"missing_edges = {found['missing']}")
+    print(f"slicing_offset_mv = {offset * 1e3:.2f}")
+    print(f"margin_ns = {found['margin'] * 1e9:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"sampling: {error}", file=sys.stderr)
+        sys.exit(1)

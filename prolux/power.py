@@ -1,0 +1,150 @@
+# =============================================================================
+# power.py: supply power and logic checks from records
+# =============================================================================
+
+import math
+
+from . import linecode, waveform
+
+
+def check_record(time, values):
+    if len(time) != len(values):
+        raise ValueError("time and value differ in length")
+    if len(time) < 2:
+        raise ValueError("a record needs two points")
+    for k, (when, value) in enumerate(zip(time, values)):
+        if not (math.isfinite(when) and math.isfinite(value)):
+            raise ValueError(f"point {k} is not a finite number")
+        if k and when < time[k - 1]:
+            raise ValueError(f"time runs backwards at point {k}")
+
+
+def value_at(time, values, when):
+    """Linear interpolation inside the record."""
+    check_record(time, values)
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"{when:.4e} s lies outside the record")
+    for k in range(1, len(time)):
+        if time[k] >= when:
+            span = time[k] - time[k - 1]
+            if span == 0:
+                return values[k]
+            weight = (when - time[k - 1]) / span
+            return values[k - 1] + weight * (values[k] - values[k - 1])
+    return values[-1]
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power delivered by a fixed-voltage source over a window.
+
+    The current is the source's branch current as ngspice reports it, which
+    is negative while the source delivers power."""
+    check_record(time, current)
+    if not stop > start:
+        raise ValueError("the window must end after it starts")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s is not inside the record")
+
+    # trapezoids over the window, its ends interpolated
+    points = [(start, value_at(time, current, start))]
+    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
+    points.append((stop, value_at(time, current, stop)))
+    charge = 0.0
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        charge += 0.5 * (i0 + i1) * (t1 - t0)
+    return -volts * charge / (stop - start)
+
+
+def pwl_points(time, values, tolerance):
+    """A record reduced to its changes, for a PWL source.
+
+    Points inside a flat stretch are dropped and every point of an edge is
+    kept, so the source follows the record to within the tolerance."""
+    check_record(time, values)
+    if not tolerance > 0:
+        raise ValueError("the tolerance must be positive")
+    kept = [(time[0], values[0])]
+    last = len(time) - 1
+    for k in range(1, last):
+        if time[k] <= kept[-1][0]:
+            continue
+        moving = (abs(values[k] - values[k - 1]) > tolerance
+                  or abs(values[k + 1] - values[k]) > tolerance)
+        if moving:
+            kept.append((time[k], values[k]))
+    if time[last] > kept[-1][0]:
+        kept.append((time[last], values[last]))
+    return kept
+
+
+def pwl_text(points, per_line=4):
+    """PWL source values with continuation lines."""
+    pairs = [f"{t:.9e} {v:.5e}" for t, v in points]
+    lines = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def sampled_bits(time, clock, data, level, after):
+    """Data at each falling clock crossing after a time, as the decoder reads it."""
+    check_record(time, data)
+    _, falling = waveform.crossings(time, clock, level)
+    return [int(value_at(time, data, when) > level) for when in falling if when > after]
+
+
+def decode_stream(bits):
+    """Start symbols, bytes, end and error flags of a received bit stream."""
+    for bit in bits:
+        if bit not in (0, 1):
+            raise ValueError(f"not a bit: {bit!r}")
+    result = {"starts": 0, "bytes": [], "end": False, "error": False}
+    state = "search"
+    window = ""
+    symbol = ""
+    low = None
+    for bit in bits:
+        window = (window + str(bit))[-10:]
+
+        if state == "search":
+            if window == linecode.START:
+                result["starts"] += 1
+                state, symbol, low = "data", "", None
+            continue
+
+        symbol += str(bit)
+        if len(symbol) < 5:
+            continue
+        nibble = linecode.decode_symbol(symbol)
+        if state == "data" and nibble is not None:
+            if low is None:
+                low = nibble
+            else:
+                result["bytes"].append(low | nibble << 4)
+                low = None
+        elif state == "data" and symbol == linecode.END[:5] and low is None:
+            state = "tail"
+        elif state == "tail" and symbol == linecode.END[5:]:
+            result["end"] = True
+            state = "search"
+        else:
+            result["error"] = True
+            state = "search"
+        symbol = ""
+    return result
+
+
+def strobed_bytes(time, valid, byte_bits, level):
+    """Bytes on the byte_data lines, read in the middle of each byte_valid pulse."""
+    if len(byte_bits) != 8:
+        raise ValueError(f"expected 8 byte lines, got {len(byte_bits)}")
+    rising, falling = waveform.crossings(time, valid, level)
+    data = []
+    for rise in rising:
+        fall = next((when for when in falling if when > rise), None)
+        if fall is None:
+            raise ValueError(f"byte_valid rises at {rise:.4e} s and never falls")
+        middle = 0.5 * (rise + fall)
+        byte = 0
+        for k, line in enumerate(byte_bits):
+            byte |= int(value_at(time, line, middle) > level) << k
+        data.append(byte)
+    return data

@@ -1,0 +1,131 @@
+# =============================================================================
+# test_power.py: supply power and logic checks
+# =============================================================================
+
+import pytest
+
+from prolux import linecode
+from prolux.power import (average_power, decode_stream, pwl_points, pwl_text,
+                          sampled_bits, strobed_bytes, value_at)
+
+
+# ---- Average power -------------------------------------------------------------
+
+def test_steady_draw():
+    time = [0.0, 1e-6, 2e-6, 3e-6]
+    current = [-5e-6] * 4
+    assert average_power(time, current, 1.8, 0.5e-6, 2.5e-6) == pytest.approx(9e-6)
+
+
+def test_sourced_current_is_negative_power():
+    time = [0.0, 1e-6]
+    assert average_power(time, [2e-6, 2e-6], 1.8, 0.0, 1e-6) == pytest.approx(-3.6e-6)
+
+
+def test_pulse_inside_window():
+    # 10 uA for a quarter of the window over a 1 uA floor
+    time = [0.0, 1e-6, 1e-6, 2e-6, 2e-6, 4e-6]
+    current = [-1e-6, -1e-6, -11e-6, -11e-6, -1e-6, -1e-6]
+    assert average_power(time, current, 2.0, 0.0, 4e-6) == pytest.approx(7e-6)
+
+
+def test_window_edges_are_interpolated():
+    time = [0.0, 2e-6]
+    current = [0.0, -4e-6]
+    # mean current from 1 us to 2 us is 3 uA
+    assert average_power(time, current, 1.0, 1e-6, 2e-6) == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("time, current, start, stop", [
+    ([0.0, 1e-6], [-1e-6], 0.0, 1e-6),
+    ([0.0], [-1e-6], 0.0, 1e-6),
+    ([0.0, 1e-6], [-1e-6, -1e-6], 0.0, 2e-6),
+    ([0.0, 1e-6], [-1e-6, -1e-6], 1e-6, 0.5e-6),
+    ([0.0, 2e-6, 1e-6], [-1e-6] * 3, 0.0, 1e-6),
+    ([0.0, 1e-6], [-1e-6, float("nan")], 0.0, 1e-6),
+])
+def test_bad_record_or_window_fails(time, current, start, stop):
+    with pytest.raises(ValueError):
+        average_power(time, current, 1.8, start, stop)
+
+
+# ---- PWL from a record -----------------------------------------------------------
+
+def test_flat_stretches_are_dropped_and_edges_kept():
+    time = [k * 1e-9 for k in range(10)]
+    values = [0, 0, 0, 0, 0.9, 1.8, 1.8, 1.8, 1.8, 1.8]
+    points = pwl_points(time, values, 1e-3)
+    assert [t for t, _ in points] == [time[k] for k in (0, 3, 4, 5, 9)]
+    for when in (2e-9, 4.5e-9, 7e-9):
+        kept = value_at([t for t, _ in points], [v for _, v in points], when)
+        assert kept == pytest.approx(value_at(time, values, when))
+
+
+def test_repeated_time_is_dropped():
+    points = pwl_points([0.0, 1e-9, 1e-9, 2e-9], [0, 1, 1, 0], 1e-3)
+    times = [t for t, _ in points]
+    assert times == sorted(set(times))
+
+
+def test_pwl_text_is_continued():
+    text = pwl_text([(k * 1e-9, 0.0) for k in range(6)], per_line=4)
+    assert text.startswith("pwl(") and text.endswith(")")
+    assert text.count("\n+ ") == 1
+
+
+# ---- Reference decode --------------------------------------------------------------
+
+def test_frame_decodes_to_its_bytes():
+    bits = [int(bit) for bit in linecode.IDLE * 3 + linecode.frame_bits() + linecode.IDLE]
+    result = decode_stream(bits)
+    assert result == {"starts": 1, "bytes": list(linecode.TEST_FRAME_BYTES),
+                      "end": True, "error": False}
+
+
+def test_low_nibble_comes_first():
+    data = (0x1E, 0x07)
+    bits = [int(bit) for bit in linecode.IDLE + linecode.frame_bits(data)]
+    assert decode_stream(bits)["bytes"] == [0x1E, 0x07]
+
+
+def test_bad_symbol_is_an_error():
+    bits = [int(bit) for bit in linecode.IDLE + linecode.START + "00000" + linecode.IDLE]
+    result = decode_stream(bits)
+    assert result["error"] and result["bytes"] == [] and not result["end"]
+
+
+def test_idle_has_no_start():
+    assert decode_stream([1] * 40)["starts"] == 0
+
+
+def test_garbled_bit_fails():
+    with pytest.raises(ValueError):
+        decode_stream([1, 0, None])
+
+
+def test_data_is_read_at_falling_clock():
+    time = [k * 1e-6 for k in range(9)]
+    clock = [0, 1.8, 0, 1.8, 0, 1.8, 0, 1.8, 0]
+    data = [1.8, 1.8, 1.8, 0, 0, 0, 1.8, 1.8, 1.8]
+    # falls at 1.5, 3.5, 5.5 and 7.5 us; the first is before the reset release
+    assert sampled_bits(time, clock, data, 0.9, after=2e-6) == [0, 0, 1]
+
+
+# ---- Gate-level strobes --------------------------------------------------------------
+
+def test_bytes_read_at_strobe():
+    time = [0.0, 1e-6, 1.01e-6, 2e-6, 2.01e-6, 3e-6]
+    valid = [0, 0, 1.8, 1.8, 0, 0]
+    lines = [[1.8] * 6 if (0xA5 >> k) & 1 else [0.0] * 6 for k in range(8)]
+    assert strobed_bytes(time, valid, lines, 0.9) == [0xA5]
+
+
+def test_strobe_that_never_falls_fails():
+    time = [0.0, 1e-6, 2e-6]
+    with pytest.raises(ValueError):
+        strobed_bytes(time, [0, 0, 1.8], [[0.0] * 3] * 8, 0.9)
+
+
+def test_missing_byte_line_fails():
+    with pytest.raises(ValueError):
+        strobed_bytes([0.0, 1e-6], [0, 0], [[0.0, 0.0]] * 7, 0.9)
