@@ -62,13 +62,13 @@ echo "s2_op_v = $&s2_op_v"
 let half = 0.5*v(vdd)
 set half_text = "$&half"
 dc vstep -0.3 0.3 0.5m
-meas dc s2_rest find v(s2_in)  at=0
+meas dc s2_rest     find v(s2_in)  at=0
 meas dc s2_out_rest find v(s2_out) at=0
-meas dc s2_flip find v(s2_in)  when v(rx_pulse)=$half_text cross=1
+meas dc s2_flip     find v(s2_in)  when v(rx_pulse)=$half_text cross=1
 meas dc s2_out_flip find v(s2_out) when v(rx_pulse)=$half_text cross=1
-let offset_mv        = 1e3*(s2_flip - s2_rest)
+let offset_mv         = 1e3*(s2_flip - s2_rest)
 let limiter_offset_mv = 1e3*(s2_out_rest - s2_out_flip)
-let stage2_dc_gain   = limiter_offset_mv/offset_mv
+let stage2_dc_gain    = limiter_offset_mv/offset_mv
 set offset_text = "$&offset_mv"
 echo "offset_mv = $&offset_mv"
 echo "limiter_offset_mv = $&limiter_offset_mv"
@@ -86,7 +86,7 @@ set gain_text = "$&gain_mid"
 delete all
 noise v(s2_out) vstep dec 20 10k 100meg
 setplot noise2
-let noise_mv        = 1e3*onoise_total/$gain_text
+let noise_mv         = 1e3*onoise_total/$gain_text
 let offset_margin_mv = $offset_text - 6*noise_mv
 echo "stage2_ac_gain = $gain_text"
 echo "noise_mv = $&noise_mv"

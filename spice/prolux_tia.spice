@@ -11,10 +11,10 @@
 
 * ---- Amplifier ------------------------------------------------------------------
 
-xmp  tia_out pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ unstarved, sources up to 4.4 uA
-xmn  tia_out pd  sn  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ switching NMOS, input capacitance small against the diode
+xmp  tia_out pd  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                   $ unstarved and wide, sources 4.4 uA with pd clear of the NMOS source at ss_cold
+xmn  tia_out pd  sn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ low VT and wide, so it stays above the source at ss_cold and 1.62 V
 xms  sn      vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4
 + ad=4.35 as=4.35 pd=30.58 ps=30.58                 $ 15 bias units, 1.5 uA dark current
 
