@@ -45,3 +45,94 @@ crosses VDD/2. That stage drives a stage starved on the NMOS side whose trip
 point is near VDD - V_SG,p, not VDD/2, so the print had the wrong sign
 (-4.3 mV where rx_pulse was in fact held low). The print now takes the input
 level at which rx_pulse itself crosses VDD/2.
+
+1.5 TIA polarity reversed at ss_cold
+------------------------------------
+
+At ss_cold in the dark, a DC sweep of the photocurrent moved tia_out down
+instead of up, so the whole received stream was inverted there. The
+transimpedance of an inverter TIA whose PMOS carries the photocurrent is
+Rf - 1/gm_p. With standard-VT devices at 1.62 V and -40 C, the thresholds of
+the switching pair add up to more than the supply, the NMOS switch could not
+carry the 1.5 uA of its source, and the dark current collapsed to a few tens
+of nA, where 1/gm_p is larger than Rf. The switching NMOS is now a wide
+low-VT device and the PMOS is wider. The dark current at ss_cold is still
+below its 1.5 uA target, because the NMOS source sits in triode there
+(15 mV across it), and the transimpedance is 59 kOhm against 61 kOhm at tt.
+
+1.6 Pedestal present during the supply ramp
+-------------------------------------------
+
+With the 2 uA pedestal present from time zero, every transient stopped near
+0.85 us with a time step too small at pd. Below about 0.8 V of supply the TIA
+cannot source the pedestal, and pd is pulled below ground. The receiver
+decks now let the ambient light rise after the supply, between 2 and 3 us,
+well before the first pulse at 4 us.
+
+1.7 Received ones too short at tt
+---------------------------------
+
+The first integrated front end received ones of 1.32 us against the 1.40 us
+needed. The falling edge of s2_out was the slow one, because stage 2 sinks
+through its 1 uA NMOS source into ten limiter units. Halving the first
+limiter stage, doubling the next ones and giving the third stage a double
+NMOS source brought the ones to 1.44 us and the zeros to 0.60 us at tt.
+
+1.8 Slicing offset follows temperature
+--------------------------------------
+
+The deliberate slicing offset comes from stage 2 units with no NMOS source,
+which lift its rest point above the first limiter threshold by a ratio of
+current densities. Referred to the stage 2 input it is 2.1 mV at ss_cold,
+4.8 mV at tt and 12.8 mV at ff_hot. That is too small to hold rx_pulse low
+in the dark at ss_cold and so large at ff_hot that the received ones come out
+short. An offset that stays steady over temperature is still to be designed,
+and both corners are open.
+
+1.9 Delay law of the starved cell
+---------------------------------
+
+The plan takes the delay of a pair of stages starved on both sides as
+C (2 VDD - V_SG,p - V_GS,n) / I. In simulation the stronger side sets one
+common switching threshold, and a pair takes about
+C V_GS / I_p + C (VDD - V_GS) / I_n. With the reference built on the plan's
+law, t_d after trim at tt moves by +14 % at -40 C and +8 % at 1.62 V, and
+ss_cold lands at 1.31 us against the 1.20 us limit of the budget. A reference
+that follows the line's own law is needed. It changes the architecture, so
+it needs the same review as the plan, and the item is open.
+
+1.10 Trim range of small MIM units
+----------------------------------
+
+The first line used 2 x 2 um MIM units. With the kit's edge bias included,
+their capacitance spreads by a factor of 2.0 between the ss and ff corners,
+which three binary bits on a base of nine units cannot cover. The line now
+uses 4 x 4 um units (about 34 fF). The largest step at ss is 113 ns against
+the 110 ns budget, and trimming R by 3 % to close it moves the ff range out,
+so the step is open.
+
+1.11 Flip-flop lost its state in simulation
+-------------------------------------------
+
+At reltol 1e-4 the transmission-gate flip-flop lost its held state just
+before rx_clk fell, with its clocks static, under both trapezoidal and Gear
+integration. It kept its state at reltol 1e-6. The latch nodes were only a
+few fF, so the error of one time step was enough to tip them. A 9 fF MIM on
+each of the six latch nodes removed the flips in every run.
+
+1.12 Model abort of a narrow long PMOS at ss
+--------------------------------------------
+
+At ss, the kit's model bin for a w=1 l=8 PMOS has a negative pclm and
+ngspice stops the run. The PMOS starving units of the delay line and its
+reference are w=2 l=8. Note also that the binned models do not scale the
+current with width (w=4 l=8 gave 79 nA instead of four times 52 nA), so every
+starving source of the line is one unit identical to the reference diodes.
+
+1.13 Trim units on stages that rest low
+---------------------------------------
+
+A trim unit switched by an NMOS to ground must sit on a stage output that
+rests low. On a stage that rests high, the open switch lets the bottom plate
+go below ground at the first edge, and the unselected unit still loads that
+edge. The trim units sit on stages 2, 4 and 6.

@@ -25,11 +25,14 @@ def compile_decoder(folder):
 
 
 def cosim_lines(image):
-    """Bridges and the decoder; ngspice lists a vector's bits MSB first."""
+    """Bridges and the decoder; ngspice lists a vector's bits MSB first.
+
+    The bridge has one threshold, because an unknown level between two would
+    reach the decoder as two clock edges (1 to x, x to 0)."""
     return f"""
 * decoder and its power-on reset
 vreset  rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 10e-9:.4e} {{vdd}})
-.model  logic_in adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}}
+.model  logic_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}}
 abridge [rx_clk rx_data rst_n] [d_clk d_data d_rst_n] logic_in
 adecode [d_rst_n d_data d_clk] [{' '.join(OUTPUTS)}] decoder
 .model  decoder d_cosim simulation="ivlng" sim_args=["{image}"]

@@ -7,16 +7,23 @@ from . import linecode, spice
 RAMP_TIME = 2e-6
 FIRST_PULSE = 4e-6
 LIGHT_EDGE = 20e-9
+
+# Ambient light comes up after the supply. A pedestal already present while
+# the supply is below about 0.8 V pulls pd below ground and ngspice stops
+# with a time step too small.
+PEDESTAL_END = 3e-6
 SETTLE_SYMBOLS = 3
 TAIL_SYMBOLS = 2
 LOGIC_LOAD = "5f"
 
 
 def light_pwl(bits, first, ipeak, pedestal, edge=LIGHT_EDGE):
-    """Photocurrent of a bit string: one pulse a bit over a steady pedestal."""
+    """Photocurrent of a bit string: one pulse a bit over a pedestal."""
     if ipeak <= 0 or pedestal < 0:
         raise ValueError("peak must be positive and pedestal not negative")
-    points = [(0.0, pedestal)]
+    if first < PEDESTAL_END:
+        raise ValueError("the first pulse must follow the pedestal's rise")
+    points = [(0.0, 0.0), (RAMP_TIME, 0.0), (PEDESTAL_END, pedestal)]
     starts = []
     for k, width in enumerate(linecode.pulse_widths(bits)):
         start = first + k * linecode.BIT_PERIOD

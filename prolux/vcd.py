@@ -61,10 +61,15 @@ def value_at(changes, time):
 
 
 def edges(changes, rising=True):
-    """Times of rising (0 to 1) or falling (1 to 0) edges."""
+    """Times of rising (0 to 1) or falling (1 to 0) edges.
+
+    An unknown stretch between two known values is part of the edge, which is
+    dated where the new value is reached."""
     found = []
     previous = None
     for time, value in changes:
+        if value is None:
+            continue
         if previous is not None and value != previous:
             if (rising and value == 1) or (not rising and value == 0):
                 found.append(time)

@@ -11,7 +11,7 @@ set out     $::env(SYNTH_OUT)
 read_liberty -lib $liberty
 read_slang $root/rtl/prolux_decoder.sv --top prolux_decoder
 hierarchy -check -top prolux_decoder
-synth -top prolux_decoder -flatten
+synth -top prolux_decoder -flatten -nofsm
 
 # ---- Mapping -------------------------------------------------------------------
 # Low-power (lpflow) cells are kept out because they need extra supply pins.

@@ -52,3 +52,10 @@ def test_no_timescale_fails(tmp_path):
     path.write_text(SAMPLE.replace("$timescale 1 ps $end\n", ""))
     with pytest.raises(ValueError):
         vcd.read(path)
+
+
+def test_edges_through_unknown():
+    changes = [(0.0, 0), (1e-6, None), (1.2e-6, 1), (3e-6, None), (3.1e-6, 0),
+               (4e-6, None), (4.1e-6, 0)]
+    assert vcd.edges(changes) == [1.2e-6]
+    assert vcd.edges(changes, rising=False) == [3.1e-6]

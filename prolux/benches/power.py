@@ -14,6 +14,10 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__inv_1"
 OUTPUT_LOAD = "3f"
 PWL_TOLERANCE = 1e-3
+
+# The logic is idle between clock edges, and ngspice caps its step at the
+# print step, so a 10 ns step would cost four times the CPU for 1 % of power.
+LOGIC_STEP = "100n"
 LOGIC_OUTPUTS = (["frame_start"] + [f"byte{k}" for k in range(8)]
                  + ["byte_valid", "frame_end", "code_error"])
 
@@ -92,7 +96,7 @@ xdecoder rx_clk rx_data rst_n {' '.join(LOGIC_OUTPUTS)} vlogic 0 prolux_decoder
 {loads}
 .save i(vlogic) {saves}
 .control
-tran 10n {stop:.4e} 0 10n
+tran {LOGIC_STEP} {stop:.4e} 0 {LOGIC_STEP}
 wrdata logic.txt i(vlogic) {saves}
 .endc
 .end
@@ -152,7 +156,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, OSError, KeyError,
+    except (spice.SimulationError, ValueError, OSError,
             subprocess.SubprocessError) as error:
         print(f"power: {error}", file=sys.stderr)
         sys.exit(1)
