@@ -15,7 +15,7 @@ rsupply vramp vdd 10
 * The bias under test is the receiver's own, loaded by every block it feeds.
 xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
 xrx     vdd 0 pd 0 0 0 rx_pulse rx_clk rx_data prolux_rx
-clogic_clk  rx_clk  0 5f
+clogic_clk  rx_clk  0 60f
 clogic_data rx_data 0 5f
 
 * ---- Settling -------------------------------------------------------------------

@@ -136,3 +136,36 @@ A trim unit switched by an NMOS to ground must sit on a stage output that
 rests low. On a stage that rests high, the open switch lets the bottom plate
 go below ground at the first edge, and the unselected unit still loads that
 edge. The trim units sit on stages 2, 4 and 6.
+
+1.14 Flip-flop followed D at the falling clock edge
+---------------------------------------------------
+
+The power bench decodes the recorded rx_clk and rx_data before it drives the
+kit-cell decoder, and found mostly zeros where the frame bench had found the
+frame. The decoder's clock pins load rx_clk with about 60 fF, not the 5 fF
+of the first receiver decks. The flip-flop took its local clocks from the
+rx_clk pin, and the slower pin edge left both transmission gates partly on
+at the falling edge, so rx_data fell with the ended pulse just as the
+decoder read it. The local clocks now come from the buffer's internal node,
+the rx_clk driver is four times minimum, and every receiver deck and the
+trim search load rx_clk with 60 fF.
+
+1.15 Decoder netlist failed in SPICE but passed in Icarus
+---------------------------------------------------------
+
+Yosys recoded the decoder's state machine as one-hot, with one state bit
+that resets to one. It was mapped to a rising-edge flip-flop clocked through
+a clock inverter, and the extra delay broke hold on the state register, so
+the kit-cell netlist flagged a code error nine bits after J K. The synthesis
+script keeps the binary state encoding (``synth -nofsm``), and every flip-flop
+of the decoder is then a falling-edge cell on rx_clk.
+
+1.16 Clock edges through an unknown logic level
+-----------------------------------------------
+
+The first frame run decoded nothing although the analog outputs were right.
+The bridge into the decoder had two thresholds, and a level between them is
+unknown. Every rx_clk edge then reached Icarus as two edges (1 to x and x to
+0), and the value-change reader did not count an edge through x at all. The
+bridge now has one threshold at VDD/2, and the reader dates an edge through
+x where the new value is reached.

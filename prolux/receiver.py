@@ -14,7 +14,10 @@ LIGHT_EDGE = 20e-9
 PEDESTAL_END = 3e-6
 SETTLE_SYMBOLS = 3
 TAIL_SYMBOLS = 2
-LOGIC_LOAD = "5f"
+# The synthesised decoder loads rx_clk with 31 flip-flop clock pins of about
+# 1.8 fF and a clock inverter, and rx_data with a few data pins.
+CLOCK_LOAD = "60f"
+DATA_LOAD = "5f"
 
 
 def light_pwl(bits, first, ipeak, pedestal, edge=LIGHT_EDGE):
@@ -63,8 +66,8 @@ iph     pd 0 pwl({pwl})
 
 * receiver
 xrx     vdd 0 pd {trims[0]} {trims[1]} {trims[2]} rx_pulse rx_clk rx_data prolux_rx
-clogic_clk  rx_clk  0 {LOGIC_LOAD}
-clogic_data rx_data 0 {LOGIC_LOAD}
+clogic_clk  rx_clk  0 {CLOCK_LOAD}
+clogic_data rx_data 0 {DATA_LOAD}
 {extra}
 .save v(rx_pulse) v(rx_clk) v(rx_data) i(vdd)
 .control

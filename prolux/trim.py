@@ -2,7 +2,7 @@
 # trim.py: delay trim search
 # =============================================================================
 
-from . import spice
+from . import receiver, spice
 
 TARGET_DELAY = 1.0e-6
 CODES = range(8)
@@ -39,7 +39,8 @@ def deck(header_text, netlist_path):
         "* delay trim search\n"
         + spice.trim_header(header_text, TRIM_TEMP, TRIM_VDD)
         + f".include {netlist_path}\n"
-        + TRIM_CIRCUIT
+        + TRIM_CIRCUIT.replace("CLOCK_LOAD", receiver.CLOCK_LOAD)
+        .replace("DATA_LOAD", receiver.DATA_LOAD)
         + ".control\n" + "".join(runs) + ".endc\n.end\n")
 
 
@@ -57,6 +58,8 @@ xdrvn   rx_pulse drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias   vdd 0 vbp vbn vbpd vbnd prolux_bias
 xdelay  rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd 0 vbpd vbnd prolux_delay
+clogic_clk  rx_clk  0 CLOCK_LOAD
+clogic_data rx_data 0 DATA_LOAD
 """
 
 

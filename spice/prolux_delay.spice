@@ -98,21 +98,23 @@ xmbp1   clkn     d8       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum, d8 carries no MIM
 xmbn1   clkn     d8       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
-xmbp2   rx_clk   clkn     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ 5 fF load and the local clock
-xmbn2   rx_clk   clkn     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 5 fF load and the local clock
+xmbp2   rx_clk   clkn     vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
++ ad=0.9744 as=0.9744 pd=7.3 ps=7.3                      $ four times minimum, 60 fF of decoder clock pins
+xmbn2   rx_clk   clkn     vss      vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94                    $ four times minimum
 
 * ---- Sampling flip-flop ------------------------------------------------------
 
-* local clock
-xmkp1   ckb      rx_clk   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* The local clock is taken from clkn, not from rx_clk. The pin edge slows
+* with the decoder's load, and a slow edge opens both transmission gates at
+* once, so the flip-flop followed D at the falling edge of rx_clk.
+xmkp1   ck       clkn     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
-xmkn1   ckb      rx_clk   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmkn1   ck       clkn     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
-xmkp2   ck       ckb      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmkp2   ckb      ck       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
-xmkn2   ck       ckb      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmkn2   ckb      ck       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 
 * master input gate, open while the clock is low

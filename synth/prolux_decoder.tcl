@@ -11,6 +11,10 @@ set out     $::env(SYNTH_OUT)
 read_liberty -lib $liberty
 read_slang $root/rtl/prolux_decoder.sv --top prolux_decoder
 hierarchy -check -top prolux_decoder
+
+# FSM recoding is kept off. One-hot recoding gives the state a set flip-flop,
+# which maps to a rising-edge dfstp behind a clock inverter, and that skew
+# breaks hold on the state register when the netlist is simulated in SPICE.
 synth -top prolux_decoder -flatten -nofsm
 
 # ---- Mapping -------------------------------------------------------------------
