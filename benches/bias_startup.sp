@@ -21,28 +21,43 @@ clogic_data rx_data 0 5f
 * ---- Settling -------------------------------------------------------------------
 
 * The core current is read as the voltage across its resistor, which is
-* proportional to it. A core that never starts reports the run length.
+* proportional to it. The delay line bias is read at its gate lines, where
+* 5 % of a weak-inversion current is n Vt ln(1.05), 1.4 mV at -40 C. A core
+* that never starts reports the run length.
 .control
 set num_threads=1
-save v(xrx.xbias.src) i(vsupply)
+save v(xrx.xbias.src) v(xrx.vbnd) v(xrx.vbpd) i(vsupply)
 tran 20n 60u 0 20n
 
 let tstop    = 60e-6
 let vcore    = v(xrx.xbias.src)
 let vfinal   = vcore[length(vcore) - 1]
+let vbnd     = v(xrx.vbnd)
+let vbpd     = v(xrx.vbpd)
+let nfinal   = vbnd[length(vbnd) - 1]
+let pfinal   = vbpd[length(vbpd) - 1]
 
 if vfinal < 0.03
-  let settle = tstop
+  let core = tstop
 else
   let deviation = abs(vcore / vfinal - 1) - 0.05
-  meas tran tsettle when deviation=0 cross=LAST
-  let settle = tsettle
+  meas tran tcore when deviation=0 cross=LAST
+  let core = tcore
 end
 
-let settle_us = settle * 1e6
+let ndev = abs(vbnd - nfinal) - 1.4e-3
+meas tran tnline when ndev=0 cross=LAST
+let pdev = abs(vbpd - pfinal) - 1.4e-3
+meas tran tpline when pdev=0 cross=LAST
+
+let core_us   = core * 1e6
+let line_us   = max(tnline, tpline) * 1e6
+let settle_us = max(core_us, line_us)
 let core_mv   = vfinal * 1e3
 meas tran iddavg avg i(vsupply) from=50u to=60u
 let idd_ua    = -iddavg * 1e6
+echo "core_us = $&core_us"
+echo "line_us = $&line_us"
 echo "settle_us = $&settle_us"
 echo "core_mv = $&core_mv"
 echo "idd_ua = $&idd_ua"

@@ -12,8 +12,10 @@ LIGHT_EDGE = 20e-9
 # the supply is below about 0.8 V pulls pd below ground and ngspice stops
 # with a time step too small.
 PEDESTAL_END = 3e-6
+
 SETTLE_SYMBOLS = 3
 TAIL_SYMBOLS = 2
+
 # The synthesised decoder loads rx_clk with 31 flip-flop clock pins of about
 # 1.8 fF and a clock inverter, and rx_data with a few data pins.
 CLOCK_LOAD = "60f"
@@ -70,8 +72,12 @@ clogic_clk  rx_clk  0 {CLOCK_LOAD}
 clogic_data rx_data 0 {DATA_LOAD}
 {extra}
 .save v(rx_pulse) v(rx_clk) v(rx_data) i(vdd)
+
+* Gear integration, because at reltol 1e-4 the trapezoidal rule let the
+* flip-flop's static latches change state between two time points.
+.option method=gear
 .control
-tran 10n {stop:.4e} 0 10n
+tran 10n {stop:.4e} 0 20n
 {control}
 .endc
 .end

@@ -29,7 +29,7 @@ def deck(header_text, netlist_path):
             f"alter vtrim0 dc = {bits[0] * TRIM_VDD}\n"
             f"alter vtrim1 dc = {bits[1] * TRIM_VDD}\n"
             f"alter vtrim2 dc = {bits[2] * TRIM_VDD}\n"
-            "tran 2n 8u\n"
+            "tran 2n 5.5u\n"
             f"meas tran td_rise trig v(rx_pulse) val={TRIM_VDD / 2} rise=1 "
             f"targ v(rx_clk) val={TRIM_VDD / 2} rise=1\n"
             f"echo \"td_code{code} = $&td_rise\"\n"

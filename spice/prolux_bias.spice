@@ -42,6 +42,19 @@ xmd  kick  vbn   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4
 xms  vbp   kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                   $ small, pulls vbp low while kick is high
 
+* The delay reference has no start-up state of its own, but its line bias
+* charges several pF of long-channel gates with tens of nA. While kick is
+* high, vbnd is pulled up and vbpd down, and the diode stacks then settle
+* them from the side where they conduct strongly.
+xmip kickb kick  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                   $ small inverter, no static current once kick is cleared
+xmin kickb kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                   $ small inverter
+xmku vbnd  kickb vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ charges 3 pF of line gates within the kick
+xmkp vbpd  kick  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ discharges 2 pF of line gates within the kick
+
 * ---- Delay line reference --------------------------------------------------------
 
 xdref vdd vss vbpd vbnd prolux_delayref

@@ -37,27 +37,31 @@ x8      d7       d8       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 
 * edge bias adds to the area term. Stages 4 and 8 carry no base, so stage 4
 * stays at three units at code 7 and stage 8 gives the buffer a fast edge.
 
+* Stages 1, 3, 5 and 7 rest high, so their units go to vdd. The supply ramp
+* then carries every node to its resting level, and the line need not flush
+* its power-up state through eight slow stages.
+
 * stage 1
-xc1a    d1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc1b    d1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc1a    d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc1b    d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
 
 * stage 2
 xc2a    d2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
 
 * stage 3
-xc3a    d3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc3b    d3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc3a    d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc3b    d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
 
 * stage 5
-xc5a    d5       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc5b    d5       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc5a    d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc5b    d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
 
 * stage 6
 xc6a    d6       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
 
 * stage 7
-xc7a    d7       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc7b    d7       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc7a    d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xc7b    d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
 
 * ---- Trim capacitors ---------------------------------------------------------
 
