@@ -169,3 +169,39 @@ unknown. Every rx_clk edge then reached Icarus as two edges (1 to x and x to
 0), and the value-change reader did not count an edge through x at all. The
 bridge now has one threshold at VDD/2, and the reader dates an edge through
 x where the new value is reached.
+
+1.17 Latch state lost below the charge tolerance
+------------------------------------------------
+
+The 9 fF latch capacitors of entry 1.11 did not hold once the line bias was
+kicked at start-up. The power bench still found the held state of the
+master latch collapsing about 15 ns before a falling clock edge, with both
+clocks static, in Gear and in trapezoidal integration. A latch node of a few
+fF holds less charge than ngspice's default charge tolerance (10 fC), so the
+truncation error of those nodes goes unchecked. Setting chgtol to 1e-16
+removed every flip but cost 70 % more CPU time. Latch capacitors of 34 fF
+removed every flip at no cost, and they stay.
+
+1.18 Bridges doubled the receiver's time points
+-----------------------------------------------
+
+The first frame bench ran the decoder through d_cosim inside the receiver
+transient. The analog-to-digital bridges alone doubled the number of time
+points, and the run took 3.3 CPU minutes against the 3 allowed. The decoder
+loads the macro only through its pins, which the receiver deck models with
+60 fF on rx_clk and 5 fF on rx_data. The frame bench therefore records
+rx_clk and rx_data and replays them into the decoder through d_cosim in a
+second, small deck. The frame run now takes about 1.9 CPU minutes at tt.
+
+1.19 Delay line bias settled slowly after power-up
+--------------------------------------------------
+
+At ss_cold the first recovered clock came about 60 us after the supply ramp.
+The delay reference has no loop of its own, but its line bias lines carry
+several pF of long-channel gates and are charged by tens of nA. The start-up
+kick of the bias core now also pulls vbnd up and vbpd down, and the first
+clock at ss_cold comes at 8 us. The lines still take 35 to 60 us to settle
+within the 5 % of current that the bias start-up row asks for, because the
+last approach is set by the same small currents, so that row is open. The
+base capacitors of the stages that rest high now go to vdd, so that the
+supply ramp carries those nodes to their resting level.

@@ -4,7 +4,7 @@
 
 import subprocess
 
-from . import spice
+from . import power, spice
 
 SOURCES = ["rtl/prolux_decoder.sv", "benches/logic/prolux_decoder_cosim.sv"]
 RESET_RELEASE = 3e-6
@@ -36,6 +36,28 @@ vreset  rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 10e-9:.4e} {{vdd}
 abridge [rx_clk rx_data rst_n] [d_clk d_data d_rst_n] logic_in
 adecode [d_rst_n d_data d_clk] [{' '.join(OUTPUTS)}] decoder
 .model  decoder d_cosim simulation="ivlng" sim_args=["{image}"]
+"""
+
+
+def replay_deck(image, time, clock, data, vdd, stop, record):
+    """The decoder alone, driven by recorded rx_clk and rx_data.
+
+    The decoder loads the macro only through its clock and data pins, which
+    the receiver deck models, so a second deck gives the same result at a
+    fraction of the cost. Bridges in the receiver deck doubled its time
+    points."""
+    clock_points = power.pwl_points(time, clock, 1e-3)
+    data_points = power.pwl_points(time, data, 1e-3)
+    return f"""* decoder replay
+.param vdd={vdd}
+vclock  rx_clk  0 {power.pwl_text(clock_points)}
+vdata   rx_data 0 {power.pwl_text(data_points)}
+{cosim_lines(image)}
+.control
+tran 10n {stop:.4e} 0 100n
+{record_command(record)}
+.endc
+.end
 """
 
 

@@ -169,15 +169,15 @@ xmqn    rx_data  s1       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * latch node capacitors
 *
-* Each latch node carries a 9 fF MIM unit. With 1 or 2 fF only, ngspice at
-* reltol 1e-4 flipped the held state near the falling clock edge in both
-* trapezoidal and Gear integration, which tighter tolerances did not show.
-xclm1   m1       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9 fF, holds the state
-xclm2   m2       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9 fF, holds the state
-xclm3   m3       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9 fF, holds the state
-xcls1   s1       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9 fF, holds the state
-xcls2   s2       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9 fF, holds the state
-xcls3   s3       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9 fF, holds the state
+* Each latch node carries a 34 fF MIM unit. With a few fF, the node charge
+* lies below ngspice's default charge tolerance (10 fC), its truncation error
+* goes unchecked, and the held state flipped between two time points.
+xclm1   m1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
+xclm2   m2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
+xclm3   m3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
+xcls1   s1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
+xcls2   s2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
+xcls3   s3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
 
 * ---- Estimated wire loads ----------------------------------------------------
 

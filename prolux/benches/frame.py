@@ -19,11 +19,14 @@ def main():
 
     frame = linecode.frame_bits()
     bits, first = receiver.stream(frame)
-    deck, starts, _ = receiver.deck(
+    deck, starts, stop = receiver.deck(
         "frame bench", corner, bits, ipeak, pedestal, code,
-        control=logic.record_command("frame.vcd"),
-        extra=logic.cosim_lines(image))
+        control="wrdata outputs.txt v(rx_clk) v(rx_data)")
     spice.run(deck, folder, "frame")
+
+    time, (clock, data) = spice.read_table(folder / "outputs.txt", 2)
+    replay = logic.replay_deck(image, time, clock, data, corner["vdd"], stop, "frame.vcd")
+    spice.run(replay, folder, "decoder")
 
     changes = vcd.read(folder / "frame.vcd")
     rising = vcd.edges(changes["d_clk"])
