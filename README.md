@@ -48,7 +48,7 @@ receiving the frame while the mote resets.
 | frame_start | output | one-clock strobe on J K, the mote's hard-reset request |
 | byte_data[7:0], byte_valid | output | decoded byte and its one-clock strobe |
 | frame_end | output | one-clock strobe on the last bit of T R |
-| code_error | output | one-clock strobe on an invalid symbol; the search restarts |
+| code_error | output | one-clock strobe on an invalid symbol, after which the search restarts |
 
 A transmitter must send at least two idle symbols after T R, because the
 decoder is clocked only by received pulses.
