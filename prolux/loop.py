@@ -22,7 +22,8 @@ def phase_margin(freq, magnitude, phase_deg):
     """Least margin over every unity crossing of the loop gain T.
 
     T is the return ratio, so negative feedback has a phase near 0 at low
-    frequency and the margin is 180 degrees plus the phase at the crossing."""
+    frequency. The margin is the distance of the phase at the crossing from
+    +-180 degrees, so a leading phase counts as well as a lagging one."""
     if not len(freq) == len(magnitude) == len(phase_deg):
         raise ValueError("columns differ in length")
     if len(freq) < 3:
@@ -43,7 +44,8 @@ def phase_margin(freq, magnitude, phase_deg):
         if (a > 0) != (b > 0) or b == 0:
             share = a / (a - b)
             angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
-            margins.append(180.0 + angle)
+            angle -= 360.0 * round(angle / 360.0)
+            margins.append(180.0 - abs(angle))
     if not margins:
         raise ValueError("loop gain never crosses 1")
     return min(margins)

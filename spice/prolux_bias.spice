@@ -32,6 +32,14 @@ xr6  r5    r6    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
 xr7  r6    r7    vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
 xr8  r7    vss   vss sky130_fd_pr__res_high_po w=0.35 l=55   $ 200 nA at tt
 
+* ---- Line decoupling -----------------------------------------------------------
+
+* The limiter's switching kicks vbn through the gate-drain capacitance of its
+* sources, and stage 2 on the same line turns that into a shift of its trip
+* point. Without these capacitors the dark receiver oscillated at ss_cold.
+xcdn vbn   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22            $ about 1 pF, five times the line's gates
+xcdp vbp   vdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22            $ about 1 pF
+
 * ---- Start-up -----------------------------------------------------------------
 
 * The start node is pulled up by the supply ramp through xcs and discharged by

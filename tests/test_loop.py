@@ -71,3 +71,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
     bad.write_text("1 x 1 3\n")
     with pytest.raises(ValueError):
         read_sweep(bad)
+
+
+def test_leading_phase_counts_its_distance_to_180():
+    freq = [1e3 * 2 ** k for k in range(12)]
+    magnitude = [100.0 / 2 ** k for k in range(12)]
+    phase = [0.0] + [170.0] * 11
+    assert phase_margin(freq, magnitude, phase) == pytest.approx(10.0, abs=0.5)
