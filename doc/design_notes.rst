@@ -205,3 +205,24 @@ within the 5 % of current that the bias start-up row asks for, because the
 last approach is set by the same small currents, so that row is open. The
 base capacitors of the stages that rest high now go to vdd, so that the
 supply ramp carries those nodes to their resting level.
+
+1.20 Dark receiver oscillated at ss_cold
+----------------------------------------
+
+At ss_cold without light, rx_pulse toggled every 1 to 3 us, and the bias core
+current never settled inside 5 %. The limiter's switching kicked the shared
+vbn line through the gate-drain capacitance of its sources, stage 2 on the
+same line turned that into a shift of its trip point, and the loop closed
+through the limiter. At ss_cold the deliberate slicing offset is smallest
+(2.1 mV at the stage 2 input), so the loop had enough gain there. A 1 pF MIM
+on vbn and on vbp stopped it, and rx_pulse stays low in the dark at every
+corner.
+
+1.21 Phase margin above 180 degrees
+-----------------------------------
+
+The stage 2 loop printed a phase margin of 251 deg at ss_cold. Its loop gain
+crosses unity where the phase leads by about 70 deg, and the margin was taken
+as 180 deg plus the phase, which only holds for a lagging phase. The margin
+is now the distance of the crossing phase from 180 deg on either side, and a
+test with a leading phase of 170 deg expects 10 deg.
