@@ -49,8 +49,9 @@ and the item stands in ``signoff/pending``.
      - Stage 2 and the first two limiter stages are starved on the NMOS side
        only, so stage 2's rest point is the limiter threshold by
        construction.
-     - sampling_mismatch (30 samples, 3 sigma); the sampling bench prints
-       the slicing offset between stage 2 and the first limiter stage.
+     - sampling_mismatch (30 samples, 3 sigma), open with the delay line's
+       pulse losses; the sampling bench prints the slicing offset between
+       stage 2 and the limiter.
    * - 4
      - Binary current trim cannot cover the 0.74 to 1.32 spread of the RC
        product in seven steps with the residual allowed.
@@ -58,6 +59,7 @@ and the item stands in ``signoff/pending``.
      - Trim by binary-weighted MIM units on a base of nine units, so the
        delay is linear in the code.
      - sampling at every corner prints the chosen code and t_d after trim.
+       The largest step at ss is 113 ns against 110 ns, which is open.
    * - 5
      - The delay of a cell starved on both sides is set by
        C (2 VDD - V_SG,p - V_GS,n) / I, so a supply-tracking current leaves
@@ -65,7 +67,8 @@ and the item stands in ``signoff/pending``.
      - major
      - The delay current is made by a res_high_po across replicas of the
        switching devices, I = (2 VDD - V_SG,p - V_GS,n) / R.
-     - sampling at ss_cold and ff_hot.
+     - sampling at ss_cold and ff_hot. The delay law itself proved wrong for
+       this cell (design notes, entry 1.9), and t_d at ss_cold is 1.36 us.
    * - 6
      - The receiver and about 1,500 kit-cell transistors in one transient
        would come close to the 30-minute limit of a run.
@@ -111,8 +114,9 @@ The table below lists the three later cases and what was done with each.
      - A deliberate slicing offset holds rx_pulse low in the dark. Stage 2
        has extra PMOS units without a current source, which lift its rest
        point above the first limiter threshold.
-     - The dark bench (offset, .noise estimate, rx_pulse level) and the
-       offset print of the sampling bench.
+     - The project rows dark_offset (offset less six .noise estimates, mean
+       less 3 sigma of 30 samples) and dark_idle (rx_pulse level in the dark
+       at every corner).
    * - 10
      - If the mote drives rst_n from its system reset, the hard reset that
        frame_start requests clears the decoder and the payload is lost.
