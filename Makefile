@@ -14,6 +14,7 @@ all: synth
 
 frame:
 	signoff sim signoff/prolux.toml frame --corner tt --at ipeak=9e-7 --at pedestal=0
+	@grep -h "decoded:" build/signoff/prolux.sim.frame/spec/frame/*/command.log
 
 # ---- Logic ----------------------------------------------------------------------
 
