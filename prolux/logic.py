@@ -46,8 +46,8 @@ def replay_deck(image, time, clock, data, vdd, stop, record):
     the receiver deck models, so a second deck gives the same result at a
     fraction of the cost. Bridges in the receiver deck doubled its time
     points."""
-    clock_points = power.pwl_points(time, clock, 1e-3)
-    data_points = power.pwl_points(time, data, 1e-3)
+    clock_points = power.pwl_points(time, clock, power.RECORD_TOLERANCE)
+    data_points = power.pwl_points(time, data, power.RECORD_TOLERANCE)
     return f"""* decoder replay
 .param vdd={vdd}
 vclock  rx_clk  0 {power.pwl_text(clock_points)}

@@ -6,6 +6,9 @@ import math
 
 from . import linecode, waveform
 
+# Recorded outputs are replayed as PWL sources that follow them within 1 mV.
+RECORD_TOLERANCE = 1e-3
+
 
 def check_record(time, values):
     if len(time) != len(values):

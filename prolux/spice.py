@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,3 +115,12 @@ def read_table(path, columns):
         raise SimulationError(f"{path} is empty")
     time = [row[0] for row in rows]
     return time, [[row[2 * k + 1] for row in rows] for k in range(columns)]
+
+
+def command_main(name, main, errors=()):
+    """Entry point of a command bench: a failed run prints why and exits 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) + tuple(errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,8 +2,6 @@
 # frame.py: 40-bit frame through the receiver and decoder
 # =============================================================================
 
-import sys
-
 from .. import biterrors, linecode, logic, receiver, spice, trim, vcd
 
 
@@ -49,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"frame: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main("frame", main)

@@ -5,7 +5,6 @@
 import json
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 from .. import cells2spice, linecode, logic, power, receiver, spice, trim, waveform
@@ -13,7 +12,6 @@ from .. import cells2spice, linecode, logic, power, receiver, spice, trim, wavef
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__inv_1"
 OUTPUT_LOAD = "3f"
-PWL_TOLERANCE = 1e-3
 
 # The logic is idle between clock edges, and ngspice caps its step at the
 # print step, so a 10 ns step would cost four times the CPU for 1 % of power.
@@ -74,8 +72,8 @@ def logic_deck(corner, library, cells, time, clock, data, stop):
     vdd = corner["vdd"]
     release = [(0.0, 0.0), (logic.RESET_RELEASE, 0.0),
                (logic.RESET_RELEASE + 10e-9, vdd), (stop, vdd)]
-    clock_points = power.pwl_points(time, clock, PWL_TOLERANCE)
-    data_points = power.pwl_points(time, data, PWL_TOLERANCE)
+    clock_points = power.pwl_points(time, clock, power.RECORD_TOLERANCE)
+    data_points = power.pwl_points(time, data, power.RECORD_TOLERANCE)
     loads = "".join(f"cload_{name} {name} 0 {OUTPUT_LOAD}\n" for name in LOGIC_OUTPUTS)
     saves = " ".join(f"v({name})" for name in LOGIC_OUTPUTS)
     return f"""* power bench, decoder as kit cells
@@ -154,9 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError,
-            subprocess.SubprocessError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main("power", main, errors=(subprocess.SubprocessError,))

@@ -2,8 +2,6 @@
 # sampling.py: sampling margin on a worst-case pattern
 # =============================================================================
 
-import sys
-
 from .. import linecode, margin, receiver, spice, trim, waveform
 
 # Eight long pulses pull the coupled baseline one way, three short ones the
@@ -85,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"sampling: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main("sampling", main)
