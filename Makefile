@@ -3,10 +3,12 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+LAYPY   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC   := build/logic
+LAYOUT  := build/layout
 
-.PHONY: all frame test check synth clean
+.PHONY: all frame test check synth layout layout-png clean
 
 all: synth
 
@@ -27,12 +29,23 @@ $(LOGIC)/prolux_decoder.spice: rtl/prolux_decoder.sv synth/prolux_decoder.tcl pr
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	  prolux_decoder $@
 
+# ---- Layout ---------------------------------------------------------------------
+
+# Drawing takes about a second, so the GDS is always redrawn and a patched
+# script can never leave a stale one behind.
+layout:
+	mkdir -p $(LAYOUT)
+	$(LAYPY) layout/prolux_tia.py $(LAYOUT)/prolux_tia.gds
+
+layout-png: layout
+	$(LAYPY) layout/plot.py $(LAYOUT)/prolux_tia.gds doc/prolux_tia.png
+
 # ---- Checks ---------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test synth
+check: test synth layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

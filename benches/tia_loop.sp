@@ -27,6 +27,12 @@ xstage2 tia_out s2_in s2_in s2_out vdd 0 vbp vbn prolux_stage2
 xlimit  s2_out rx_pulse vdd 0 vbp vbn prolux_limiter
 cw_tia  tia_out 0 3f
 
+* ---- Blocks kept as schematics --------------------------------------------------
+
+.include $ROOT/spice/prolux_bias.spice
+.include $ROOT/spice/prolux_stage2.spice
+.include $ROOT/spice/prolux_limiter.spice
+
 .control
 set num_threads=1
 op

@@ -226,3 +226,58 @@ crosses unity where the phase leads by about 70 deg, and the margin was taken
 as 180 deg plus the phase, which only holds for a lagging phase. The margin
 is now the distance of the crossing phase from 180 deg on either side, and a
 test with a leading phase of 170 deg expects 10 deg.
+
+1.22 Tap contacts interleaved at a corner
+-----------------------------------------
+
+The first drawn TIA failed DRC with licon.1, licon.2, ct.1 and ct.2 in the
+KLayout deck and licon.2, mcon.1 and mcon.2 in Magic, all at the corner where
+the p-tap column beside the amplifier met the p-tap strip under vss (``signoff
+run signoff/prolux_tia.toml --only drc,lvs``). Each tap places its own licon
+and mcon arrays, so two overlapping tap boxes gave two interleaved arrays. The
+column now starts at the top edge of the strip's diffusion, so the diffusion
+is continuous and each array keeps its own area.
+
+1.23 NPC of facing gate straps
+------------------------------
+
+The gate straps of the switching NMOS and of the PMOS face each other, so that
+a short met1 bridge joins them into pd. Their NPC boxes were 0.20 um apart,
+below the 0.27 um of npc.2, in the same run. The PMOS was moved up by 0.1 um.
+NPC closer than 0.27 um must otherwise be drawn merged.
+
+1.24 Ideal wire loads refused by LVS
+------------------------------------
+
+LVS of the first drawn TIA stopped on the estimated wire loads cw_pd and
+cw_out, which are ideal capacitors and cannot be drawn. They were removed from
+the schematic, since the extracted netlist now carries the wiring (34.1 fF in
+all). On the extracted layout the TIA loop keeps 62.6 deg of phase margin at
+ss_cold and 2.9 uA, its worst case, against 62.3 deg on the schematic without
+the wire loads (``signoff run signoff/prolux_tia.toml`` and ``signoff sim
+signoff/prolux_tia.toml tia_loop --schematic`` at each corner).
+
+1.25 Resistor heads added by segments
+-------------------------------------
+
+Rf is drawn as five res_high_po segments of 16.8 um in series, which LVS
+merges into the first schematic's one resistor of 84 um. The kit's model gives every
+instance its own head resistance and 0.25 um of extra body length, about
+0.9 kOhm for w = 0.35 um, so the drawn Rf is about 4.5 % above the schematic.
+At tt and 2.9 uA the drop across Rf is 256 mV on the extracted layout against
+245 mV on the schematic, and at ss_cold 275 mV against 262 mV. The TIA's
+transimpedance grows by as much. The schematic now holds the same five
+segments, so that it simulates the drawn Rf, and the loop keeps its margin
+(entry 1.24). Where a resistance sets a figure (R2 of stage 2, the delay
+reference), the count of segments must be decided with the schematic.
+
+1.26 Operating point moved by finger splits
+-------------------------------------------
+
+In the dark at tt, pd rests at 840 mV on the extracted layout against 831 mV
+on the schematic. The layout splits each device into two fingers (the PMOS
+into two of 5 um, the switching NMOS into two of 2 um, the source into two of
+7.5 um), and the kit's models take other size bins for the narrower fingers.
+The schematic now holds the same fingers, and rests at 840 mV too, with a
+worst phase margin of 62.1 deg at ss_cold and 2.9 uA (``signoff sim
+signoff/prolux_tia.toml tia_loop --schematic``).

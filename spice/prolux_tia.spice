@@ -11,21 +11,27 @@
 
 * ---- Amplifier ------------------------------------------------------------------
 
-xmp  tia_out pd  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58                   $ unstarved and wide, sources 4.4 uA with pd clear of the NMOS source at ss_cold
-xmn  tia_out pd  sn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ low VT and wide, so it stays above the source at ss_cold and 1.62 V
-xms  sn      vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58                 $ 15 bias units, 1.5 uA dark current
+xmp1 tia_out pd  vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58                 $ two fingers of 5 um, sources 4.4 uA with pd clear of the NMOS source at ss_cold
+xmp2 tia_out pd  vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58                 $ second finger
+xmn1 tia_out pd  sn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ low VT and 4 um in all, so it stays above the source at ss_cold and 1.62 V
+xmn2 tia_out pd  sn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ second finger
+xms1 sn      vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4
++ ad=2.175 as=2.175 pd=15.58 ps=15.58               $ 15 bias units in two fingers, 1.5 uA dark current
+xms2 sn      vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4
++ ad=2.175 as=2.175 pd=15.58 ps=15.58               $ second finger
 
 * ---- Feedback -------------------------------------------------------------------
 
-xrf  tia_out pdfb vss sky130_fd_pr__res_high_po w=0.35 l=84     $ about 80 kOhm, 290 mV at 3.6 uA of pedestal and peak
+* Rf is drawn in five segments, and each carries its own head resistance.
+xrf1 pdfb    rf1  vss sky130_fd_pr__res_high_po w=0.35 l=16.8   $ about 84 kOhm in all, 300 mV at 3.6 uA of pedestal and peak
+xrf2 rf1     rf2  vss sky130_fd_pr__res_high_po w=0.35 l=16.8   $ segment
+xrf3 rf2     rf3  vss sky130_fd_pr__res_high_po w=0.35 l=16.8   $ segment
+xrf4 rf3     rf4  vss sky130_fd_pr__res_high_po w=0.35 l=16.8   $ segment
+xrf5 rf4     tia_out vss sky130_fd_pr__res_high_po w=0.35 l=16.8 $ segment
 xcf  tia_out pdfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5            $ about 55 fF, phase margin near 70 deg dark
-
-* ---- Estimated wire loads -------------------------------------------------------
-
-cw_pd  pd  vss 5f
-cw_out tia_out vss 2f
 
 .ends prolux_tia
