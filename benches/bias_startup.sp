@@ -18,24 +18,34 @@ xrx     vdd 0 pd 0 0 0 rx_pulse rx_clk rx_data prolux_rx
 clogic_clk  rx_clk  0 60f
 clogic_data rx_data 0 5f
 
+* ---- Line current probes -----------------------------------------------------------
+
+* One more source unit on each line bias net, drain held where a line stage
+* keeps its own, reads the current that every stage of the line copies.
+xprobep pline xrx.vbpd vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+vprobep pline 0 0
+xproben nline xrx.vbnd 0    0    sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+vproben vdd nline 0
+
 * ---- Settling -------------------------------------------------------------------
 
 * The core current is read as the voltage across its resistor, which is
-* proportional to it. The delay line bias is read at its gate lines, where
-* 5 % of a weak-inversion current is n Vt ln(1.05), 1.4 mV at -40 C. A core
+* proportional to it, and the line currents at the probes. A core or a line
 * that never starts reports the run length.
 .control
 set num_threads=1
-save v(xrx.xbias.src) v(xrx.vbnd) v(xrx.vbpd) i(vsupply)
+save v(xrx.xbias.src) i(vprobep) i(vproben) i(vsupply)
 tran 20n 60u 0 20n
 
 let tstop    = 60e-6
 let vcore    = v(xrx.xbias.src)
 let vfinal   = vcore[length(vcore) - 1]
-let vbnd     = v(xrx.vbnd)
-let vbpd     = v(xrx.vbpd)
-let nfinal   = vbnd[length(vbnd) - 1]
-let pfinal   = vbpd[length(vbpd) - 1]
+let iline_p  = abs(i(vprobep))
+let iline_n  = abs(i(vproben))
+let pfinal   = iline_p[length(iline_p) - 1]
+let nfinal   = iline_n[length(iline_n) - 1]
 
 if vfinal < 0.03
   let core = tstop
@@ -45,21 +55,30 @@ else
   let core = tcore
 end
 
-let ndev = abs(vbnd - nfinal) - 1.4e-3
-meas tran tnline when ndev=0 cross=LAST
-let pdev = abs(vbpd - pfinal) - 1.4e-3
-meas tran tpline when pdev=0 cross=LAST
+if min(pfinal, nfinal) < 2e-8
+  let line = tstop
+else
+  let ndev = abs(iline_n / nfinal - 1) - 0.05
+  meas tran tnline when ndev=0 cross=LAST
+  let pdev = abs(iline_p / pfinal - 1) - 0.05
+  meas tran tpline when pdev=0 cross=LAST
+  let line = max(tnline, tpline)
+end
 
 let core_us   = core * 1e6
-let line_us   = max(tnline, tpline) * 1e6
+let line_us   = line * 1e6
 let settle_us = max(core_us, line_us)
 let core_mv   = vfinal * 1e3
+let line_p_na = pfinal * 1e9
+let line_n_na = nfinal * 1e9
 meas tran iddavg avg i(vsupply) from=50u to=60u
 let idd_ua    = -iddavg * 1e6
 echo "core_us = $&core_us"
 echo "line_us = $&line_us"
 echo "settle_us = $&settle_us"
 echo "core_mv = $&core_mv"
+echo "line_p_na = $&line_p_na"
+echo "line_n_na = $&line_n_na"
 echo "idd_ua = $&idd_ua"
 .endc
 

@@ -2,12 +2,22 @@
 # trim.py: delay trim search
 # =============================================================================
 
+import re
+
 from . import receiver, spice
 
 TARGET_DELAY = 1.0e-6
 CODES = range(8)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+
+# The delay line reference starts from the bias kick, so the supply ramps
+# from 0 and the first pulse waits for the line bias to settle.
+RAMP_TIME = 2e-6
+LAUNCH = 12e-6
+STOP = 15e-6
+
+LINE_BLOCKS = ("prolux_bias", "prolux_delay")
 
 
 def choose_code(delays, target=TARGET_DELAY):
@@ -20,8 +30,48 @@ def choose_code(delays, target=TARGET_DELAY):
     return min(CODES, key=lambda code: (abs(delays[code] - target), code))
 
 
+def defined_blocks(netlist_text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in
+            re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
+
+
+def block_includes(netlist_path, blocks=LINE_BLOCKS):
+    """Include lines for the netlist and for each block it leaves out."""
+    text = open(netlist_path).read()
+    found = defined_blocks(text)
+    if not found:
+        raise spice.SimulationError(f"{netlist_path} defines no subcircuit")
+    lines = [f".include {netlist_path}"]
+    for block in blocks:
+        if block not in found:
+            path = spice.ROOT / "spice" / f"{block}.spice"
+            if not path.exists():
+                raise spice.SimulationError(f"no schematic for {block}")
+            lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def line_circuit(vdd, drive, line_supply="vdd"):
+    """Bias, delay line and decoder load, the input from a kit-sized inverter
+    driven by a PWL source with 5 ns edges, as the limiter's last stage."""
+    return f"""
+vdd     vdd  0 pwl(0 0 {RAMP_TIME:.3e} {vdd})
+vin     drive 0 pwl({drive})
+xdrvp   rx_pulse drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvn   rx_pulse drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias   vdd 0 vbp vbn vbpd vbnd prolux_bias
+xdelay  rx_pulse rx_clk rx_data trim0 trim1 trim2 {line_supply} 0 vbpd vbnd prolux_delay
+clogic_clk  rx_clk  0 {receiver.CLOCK_LOAD}
+clogic_data rx_data 0 {receiver.DATA_LOAD}
+"""
+
+
 def deck(header_text, netlist_path):
     """The delay line alone, fed from the bias, one transient per code."""
+    half = TRIM_VDD / 2
     runs = []
     for code in CODES:
         bits = [(code >> k) & 1 for k in range(3)]
@@ -29,38 +79,24 @@ def deck(header_text, netlist_path):
             f"alter vtrim0 dc = {bits[0] * TRIM_VDD}\n"
             f"alter vtrim1 dc = {bits[1] * TRIM_VDD}\n"
             f"alter vtrim2 dc = {bits[2] * TRIM_VDD}\n"
-            "tran 2n 5.5u\n"
-            f"meas tran td_rise trig v(rx_pulse) val={TRIM_VDD / 2} rise=1 "
-            f"targ v(rx_clk) val={TRIM_VDD / 2} rise=1\n"
+            f"tran 2n {STOP:.3e} 0 10n\n"
+            f"meas tran td_rise trig v(rx_pulse) val={half} rise=1 td={LAUNCH - 1e-6:.3e} "
+            f"targ v(rx_clk) val={half} rise=1 td={LAUNCH - 1e-6:.3e}\n"
             f"echo \"td_code{code} = $&td_rise\"\n"
             "let td_rise = -1\n"
             "destroy all\n")
+    # The drive is inverted once, so the line input rises when vin falls.
+    drive = (f"0 {TRIM_VDD} {LAUNCH:.4e} {TRIM_VDD} {LAUNCH + 5e-9:.4e} 0 "
+             f"{LAUNCH + 1.5e-6:.4e} 0 {LAUNCH + 1.505e-6:.4e} {TRIM_VDD}")
     return (
         "* delay trim search\n"
         + spice.trim_header(header_text, TRIM_TEMP, TRIM_VDD)
-        + f".include {netlist_path}\n"
-        + TRIM_CIRCUIT.replace("CLOCK_LOAD", receiver.CLOCK_LOAD)
-        .replace("DATA_LOAD", receiver.DATA_LOAD)
+        + block_includes(netlist_path)
+        + line_circuit("{vdd}", drive)
+        + "vtrim0  trim0 0 0\nvtrim1  trim1 0 0\nvtrim2  trim2 0 0\n"
+        + ".save v(rx_pulse) v(rx_clk)\n"
+        + ".option method=gear\n"
         + ".control\n" + "".join(runs) + ".endc\n.end\n")
-
-
-# The line input is driven by a kit-sized inverter from a source with 5 ns
-# edges, as the limiter's last stage drives it in the receiver.
-TRIM_CIRCUIT = """
-vdd     vdd  0 {vdd}
-vtrim0  trim0 0 0
-vtrim1  trim1 0 0
-vtrim2  trim2 0 0
-vin     drive 0 pwl(0 {vdd} 3u {vdd} 3.005u 0 4.5u 0 4.505u {vdd})
-xdrvp   rx_pulse drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvn   rx_pulse drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias   vdd 0 vbp vbn vbpd vbnd prolux_bias
-xdelay  rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd 0 vbpd vbnd prolux_delay
-clogic_clk  rx_clk  0 CLOCK_LOAD
-clogic_data rx_data 0 DATA_LOAD
-"""
 
 
 def search(header_text, netlist_path, folder):

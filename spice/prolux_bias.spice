@@ -52,8 +52,8 @@ xms  vbp   kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 
 * The delay reference has no start-up state of its own, but its line bias
 * charges several pF of long-channel gates with tens of nA. While kick is
-* high, vbnd is pulled up and vbpd down, and the diode stacks then settle
-* them from the side where they conduct strongly.
+* high, vbpd is pulled down and vbnd up, which turns the reference's replica
+* stage and followers on, and its loops then settle both lines.
 xmip kickb kick  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                   $ small inverter, no static current once kick is cleared
 xmin kickb kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1

@@ -1,100 +1,169 @@
 * ==============================================================================
-* prolux_delay.spice: trimmed delay line and sampling flip-flop
+* prolux_delay.spice: launched delay line and sampling flip-flop
 * ==============================================================================
 
 .include prolux_csinv.spice
 
 .subckt prolux_delay rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd vss vbpd vbnd
 
-* ---- Delay line --------------------------------------------------------------
+* ---- Launch flip-flop ----------------------------------------------------------
 
-* The starving sources are single units of the reference diodes (PMOS w=2 l=8,
-* NMOS w=1 l=16) because the kit's binned models do not scale current with width.
-* The NMOS side runs at 1.5 times the PMOS current so that rising and falling
-* edges see the same delay per capacitor unit.
+* D is tied high and the flip-flop is cleared while rx_clk is high, so every
+* rising edge of rx_pulse launches one pulse of about t_d into the line and a
+* second edge within that time is ignored. The clear acts on master and slave,
+* so a pulse still high when the clear ends cannot launch again. clkn is the
+* active-low clear.
 
-x1      rx_pulse d1       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x2      d1       d2       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x3      d2       d3       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x4      d3       d4       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x5      d4       d5       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x6      d5       d6       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x7      d6       d7       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
-x8      d7       d8       vdd vss vbpd vbnd prolux_csinv wp=0.42 lp=0.5 wn=0.42 lgn=0.5
-+ wsp=2 lsp=8 wsn=1 lsn=16                                     $ one source unit a side
+* clock buffer
+xmlcp1  lcn      rx_pulse vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlcn1  lcn      rx_pulse vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmlcp2  lcp      lcn      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlcn2  lcp      lcn      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 
-* ---- Base capacitors ---------------------------------------------------------
+* master input gate, D high, open while rx_pulse is low
+xmltn1  lm1      lcn      vdd      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmltp1  lm1      lcp      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 
-* Every timing capacitor is the same 4 x 4 um unit. Smaller units spread
-* further over the corners than the trim range can cover, because the MIM
-* edge bias adds to the area term. Stages 4 and 8 carry no base, so stage 4
-* stays at three units at code 7 and stage 8 gives the buffer a fast edge.
+* master latch, lm2 = NAND(lm1, clkn)
+xmlmp1  lm2      lm1      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlmp2  lm2      clkn     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlmn1  lm2      lm1      lmx      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ twice minimum, two in series
+xmlmn2  lmx      clkn     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ twice minimum, two in series
+xmlmp3  lm3      lm2      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlmn3  lm3      lm2      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmltn2  lm1      lcp      lm3      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmltp2  lm1      lcn      lm3      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 
-* Stages 1, 3, 5 and 7 rest high, so their units go to vdd. The supply ramp
-* then carries every node to its resting level, and the line need not flush
-* its power-up state through eight slow stages.
+* slave input gate, open while rx_pulse is high
+xmltn3  ls1      lcp      lm2      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmltp3  ls1      lcn      lm2      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 
-* stage 1
-xc1a    d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc1b    d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* slave latch, ls3 = NAND(launch, clkn)
+xmlsp1  launch   ls1      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlsn1  launch   ls1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmlsp2  ls3      launch   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlsp3  ls3      clkn     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmlsn2  ls3      launch   lsx      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ twice minimum, two in series
+xmlsn3  lsx      clkn     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ twice minimum, two in series
+xmltn4  ls1      lcn      ls3      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmltp4  ls1      lcp      ls3      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 
-* stage 2
-xc2a    d2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* latch node capacitors, as in the sampling flip-flop
+xcllm1  lm1      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
+xcllm2  lm2      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
+xcllm3  lm3      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
+xclls1  ls1      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
+xcllq   launch   vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
+xclls3  ls3      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
 
-* stage 3
-xc3a    d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc3b    d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* ---- Delay line -------------------------------------------------------------------
 
-* stage 5
-xc5a    d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc5b    d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* Each stage is a prolux_csinv starved on its NMOS side by one vbnd unit, with
+* its own PMOS source held on and one lvt PMOS unit on vbpd above it. A
+* standard long PMOS needs up to 1.25 V of V_SG at ss_cold, which leaves the
+* reference no headroom, so the PMOS units are lvt. The short switching pair
+* keeps V_sw plus the PMOS switch's V_SG below 1.62 V at ss_cold.
 
-* stage 6
-xc6a    d6       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xmls1   p1       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs1     launch   d1       p1       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls2   p2       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs2     d1       d2       p2       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls3   p3       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs3     d2       d3       p3       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls4   p4       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs4     d3       d4       p4       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls5   p5       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs5     d4       d5       p5       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls6   p6       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs6     d5       d6       p6       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls7   p7       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs7     d6       d7       p7       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmls8   p8       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
+xs8     d7       d8       p8       vss      vss      vbnd     prolux_csinv
++ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
 
-* stage 7
-xc7a    d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc7b    d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* ---- Base capacitors ------------------------------------------------------------
 
-* ---- Trim capacitors ---------------------------------------------------------
+* Every timing capacitor is the same 3.4 x 3.4 um unit. Stages 1, 3, 5 and 7 rest
+* high, so their units go to vdd and the supply ramp carries those nodes to
+* their resting level. Stage 8 carries none and gives the buffer a fast edge.
 
-* Trim units hang only on even stages, whose outputs idle low. On an odd stage
-* an open switch would let the plate go below ground on the first edge and
-* the junction would clamp it, so an unselected unit would still load the line.
+xcb1a   d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb1b   d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb2a   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb3a   d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb3b   d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb5a   d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb5b   d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb6a   d6       vss      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb7a   d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 
-* stage 2
-xc2t0a  d2       t2b0     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc2t2a  d2       t2b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* ---- Trim capacitors ------------------------------------------------------------
 
-* stage 4
-xc4t1a  d4       t4b1     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc4t2a  d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc4t2b  d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+* Binary-weighted units on stages 2, 4 and 6, which rest low, so an open
+* switch cannot take a plate below ground. trim0 adds one unit, trim1 two and
+* trim2 four.
 
-* stage 6
-xc6t1a  d6       t6b1     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
-xc6t2a  d6       t6b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF unit
+xct20a  d2       t2b0     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct22a  d2       t2b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct41a  d4       t4b1     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct42a  d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct42b  d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct61a  d6       t6b1     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct62a  d6       t6b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 
 * trim switches
-xs2b0   t2b0     trim0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 2 ns on 0.14 pF at ss_cold
-xs2b2   t2b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 2 ns on 0.14 pF at ss_cold
-xs4b1   t4b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 2 ns on 0.14 pF at ss_cold
-xs4b2   t4b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 2 ns on 0.14 pF at ss_cold
-xs6b1   t6b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 2 ns on 0.14 pF at ss_cold
-xs6b2   t6b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 2 ns on 0.14 pF at ss_cold
+xmt2b0  t2b0     trim0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
+xmt2b2  t2b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
+xmt4b1  t4b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
+xmt4b2  t4b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
+xmt6b1  t6b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
+xmt6b2  t6b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
 
 * ---- Clock buffer ------------------------------------------------------------
 
@@ -189,7 +258,10 @@ cw_d5   d5       vss 1f
 cw_d6   d6       vss 1f
 cw_d7   d7       vss 1f
 cw_d8   d8       vss 1f
-cw_clkn clkn     vss 1f
+cw_launch launch vss 1f
+cw_lcn  lcn      vss 1f
+cw_lcp  lcp      vss 1f
+cw_clkn clkn     vss 2f
 cw_ck   ck       vss 1f
 cw_ckb  ckb      vss 1f
 

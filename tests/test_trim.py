@@ -4,7 +4,7 @@
 
 import pytest
 
-from prolux.trim import choose_code
+from prolux.trim import block_includes, choose_code, deck, defined_blocks
 from prolux.spice import trim_header, SimulationError
 
 
@@ -53,3 +53,40 @@ def test_trim_header_moves_temperature_and_supply():
 def test_trim_header_without_temperature_fails():
     with pytest.raises(SimulationError):
         trim_header("* nokit\n.param vdd=1.8\n", 27.0, 1.8)
+
+
+def test_blocks_left_out_of_the_netlist_are_included(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT prolux_delay a b\n.ends\n")
+    text = block_includes(netlist)
+    assert f".include {netlist}" in text
+    assert "spice/prolux_bias.spice" in text
+    assert "prolux_delay.spice" not in text
+
+
+def test_nothing_added_when_every_block_is_defined(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt prolux_bias a\n.ends\n  .subckt prolux_delay b\n.ends\n")
+    assert block_includes(netlist).strip() == f".include {netlist}"
+
+
+def test_netlist_without_subcircuits_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nokit\nr1 a b 1k\n")
+    with pytest.raises(SimulationError):
+        block_includes(netlist)
+
+
+def test_defined_blocks_ignore_comments():
+    text = "* .subckt prolux_bias\n.subckt prolux_delay a\n.ends\n"
+    assert defined_blocks(text) == {"prolux_delay"}
+
+
+def test_trim_deck_measures_after_the_settling_time(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt prolux_bias a\n.ends\n.subckt prolux_delay b\n.ends\n")
+    header = "* tt\n.temp 27\n.param vdd=1.8\n"
+    text = deck(header, netlist)
+    assert text.count("meas tran td_rise") == 8
+    assert text.count("td=1.100e-05") == 16
+    assert "alter vtrim2 dc = 1.8" in text
