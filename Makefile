@@ -36,9 +36,11 @@ $(LOGIC)/prolux_decoder.spice: rtl/prolux_decoder.sv synth/prolux_decoder.tcl pr
 layout:
 	mkdir -p $(LAYOUT)
 	$(LAYPY) layout/prolux_tia.py $(LAYOUT)/prolux_tia.gds
+	$(LAYPY) layout/prolux_delay.py $(LAYOUT)/prolux_delay.gds
 
 layout-png: layout
 	$(LAYPY) layout/plot.py $(LAYOUT)/prolux_tia.gds doc/prolux_tia.png
+	$(LAYPY) layout/plot.py $(LAYOUT)/prolux_delay.gds doc/prolux_delay.png
 
 # ---- Checks ---------------------------------------------------------------------
 

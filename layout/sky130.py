@@ -377,3 +377,83 @@ def mim(drawing, w, l, x, y):
     top = via(drawing, landing, "met2", "met4")
     return SimpleNamespace(top=top, bottom=bottom, top_plate=top_plate, bottom_plate=plate,
                            outline=bottom + top + plate)
+
+
+# =============================================================================
+# Turned devices, single gates and poly contacts
+# =============================================================================
+
+MOS["pfet_01v8_lvt"] = SimpleNamespace(implant="psdm", well="nwell", lvt=True)
+
+
+def moved(value, move):
+    """Boxes of a device description under a transformation."""
+    if isinstance(value, db.DBox):
+        return move * value
+    if isinstance(value, list):
+        return [moved(item, move) for item in value]
+    if isinstance(value, SimpleNamespace):
+        return SimpleNamespace(**{key: moved(item, move) for key, item in vars(value).items()})
+    return value
+
+
+def turned(drawing, place, angle, x, y):
+    """place(drawing) turned anticlockwise by angle about the origin, then moved by (x, y).
+
+    Returns what place returned, with its boxes turned alike."""
+    if angle % 90:
+        raise ValueError(f"angle {angle} is not a multiple of 90 degrees")
+    top = drawing.cell
+    scratch = drawing.layout.create_cell(top.name + "_turned")
+    drawing.cell = scratch
+    try:
+        result = place(drawing)
+    finally:
+        drawing.cell = top
+    move = db.DCplxTrans(1, angle, False, x, y)
+    step = move.to_itrans(drawing.layout.dbu)
+    for index in drawing.layout.layer_indexes():
+        top.shapes(index).insert(scratch.shapes(index), step)
+    drawing.layout.delete_cell(scratch.cell_index())
+    return moved(result, move)
+
+
+def single(drawing, kind, w, l, x, y):
+    """One-finger MOSFET with its diff's lower left at (x, y) and a bare gate.
+
+    The source strip is on the left and the drain strip on the right. The
+    gate poly ends one end cap beyond the diff, and the caller draws its link
+    to a poly_contact."""
+    device = MOS[kind]
+    if w < 0.42 or l < 0.15:
+        raise ValueError(f"{kind} w={w} l={l} cannot be contacted")
+    w, l = snap(w), snap(l)
+    diff = box(x, y, x + 2 * SD + l, y + w)
+    drawing.rect("diff", diff)
+    drawing.rect(device.implant, grow(diff, IMPLANT))
+    if device.well:
+        drawing.rect(device.well, grow(diff, NWELL_DIFF))
+    if device.lvt:
+        drawing.rect("lvtn", grow(diff, LVTN_GATE))
+    gate = drawing.rect("poly", box(x + SD, y - POLY_ENDCAP, x + SD + l, y + w + POLY_ENDCAP))
+
+    # Strips are at least 0.34 um long, so that a narrow device keeps met1's least area.
+    strips = []
+    for left in (x, x + SD + l):
+        li = licon_column(drawing, box(left, y, left + SD, y + w), LICON_DIFF)
+        cuts = drawing.cuts("mcon", li, 0.17, 0.36, 0.0, 0.0)
+        centre = li.center()
+        strips.append(drawing.rect("met1", box(centre.x - STRIP / 2, min(cuts.bottom - 0.06, centre.y - 0.17),
+                                               centre.x + STRIP / 2, max(cuts.top + 0.06, centre.y + 0.17))))
+    return SimpleNamespace(source=strips[0], drain=strips[1], gate=gate, diff=diff)
+
+
+def poly_contact(drawing, cx, cy):
+    """Poly pad with one licon up to met1, centred at (cx, cy); returns the met1 box."""
+    cut = box(cx - LICON / 2, cy - LICON / 2, cx + LICON / 2, cy + LICON / 2)
+    drawing.rect("poly", grow(cut, LICON_POLY))
+    drawing.rect("licon", cut)
+    drawing.rect("npc", grow(cut, LICON_NPC))
+    drawing.rect("li", grow(cut, LI_LICON))
+    drawing.rect("mcon", cut)
+    return drawing.rect("met1", grow(cut, 0.06, 0.085))

@@ -133,7 +133,6 @@ xcb2a   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 xcb3a   d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 xcb3b   d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 xcb5a   d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb5b   d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 xcb6a   d6       vss      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 xcb7a   d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
 
@@ -247,22 +246,5 @@ xclm3   m3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps it
 xcls1   s1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
 xcls2   s2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
 xcls3   s3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, keeps its charge above the simulator charge tolerance
-
-* ---- Estimated wire loads ----------------------------------------------------
-
-cw_d1   d1       vss 1f
-cw_d2   d2       vss 1f
-cw_d3   d3       vss 1f
-cw_d4   d4       vss 1f
-cw_d5   d5       vss 1f
-cw_d6   d6       vss 1f
-cw_d7   d7       vss 1f
-cw_d8   d8       vss 1f
-cw_launch launch vss 1f
-cw_lcn  lcn      vss 1f
-cw_lcp  lcp      vss 1f
-cw_clkn clkn     vss 2f
-cw_ck   ck       vss 1f
-cw_ckb  ckb      vss 1f
 
 .ends prolux_delay
