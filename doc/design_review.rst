@@ -9,7 +9,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation only. The findings below were each shown with a failing case and
 fixed in the plan, and no limit of the specification was eased. A second
 reading of the plan later added three cases on the logic and the dark
-receiver, listed in section 2.
+receiver, listed in section 2, and the review of the first transistor-level
+cut added findings 9 to 16, listed in section 3.
 
 The table below gives each finding with its severity, its fix and the bench
 or run that now covers it. A run named here is a bench of
@@ -95,6 +96,62 @@ and the item stands in ``signoff/pending``.
 ================================
 
 The table below lists the three later cases and what was done with each.
+They are numbered S1 to S3, apart from the findings of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In the dark, stage 2 rests at the limiter threshold. Noise and a small
+       offset then make rx_pulse chatter, and every chatter pulse clocks a
+       random bit into the decoder, so a false J K and a false hard reset
+       follow.
+     - major
+     - A deliberate slicing offset holds rx_pulse low in the dark. It is
+       made by a small current drawn from stage 2's input node, which lifts
+       the rest point of s2_out above the first limiter threshold (finding
+       15).
+     - The project rows dark_offset (offset less six .noise estimates, mean
+       less 3 sigma of 30 samples) and dark_idle (rx_pulse level in the dark
+       at every corner).
+   * - S2
+     - If the mote drives rst_n from its system reset, the hard reset that
+       frame_start requests clears the decoder and the payload is lost.
+     - major
+     - rst_n is the power-on reset of the decoder and frame_start must never
+       drive it.
+     - Logic bench with the mote's hard reset modelled, not built yet
+       (pending).
+   * - S3
+     - The decoder is clocked only by received pulses. A decoder that
+       registers T R and raises frame_end one clock later never shows it,
+       and one that holds frame_end high repeats it.
+     - major
+     - frame_end is a one-clock strobe raised on the last bit of R. The
+       transmitter sends at least two idle symbols after T R, in which
+       frame_end rises and clears.
+     - frame bench (two idle symbols after T R, frame_end seen); the logic
+       bench that ends its stream there is not built yet (pending).
+
+3. Review of the first cut
+==========================
+
+The first transistor-level cut was reviewed on its netlists and on the runs
+of a whole sign-off of a clean clone, with its short benches run once at four
+corner crossings. The plan was revised in its section 4 (launch flip-flop,
+delay reference after the line's own law, matched delay currents, slicing
+offset current), and the revision was read again against the
+specification. No limit was eased.
+
+The table below gives each finding with the fix that was built and the run
+that now shows it. A run named here is a bench of ``signoff/prolux.toml``
+unless another configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -106,32 +163,71 @@ The table below lists the three later cases and what was done with each.
      - Fix
      - Covered by
    * - 9
-     - In the dark, stage 2 rests at the limiter threshold. Noise and a small
-       offset then make rx_pulse chatter, and every chatter pulse clocks a
-       random bit into the decoder, so a false J K and a false hard reset
-       follow.
-     - major
-     - A deliberate slicing offset holds rx_pulse low in the dark. Stage 2
-       has extra PMOS units without a current source, which lift its rest
-       point above the first limiter threshold.
-     - The project rows dark_offset (offset less six .noise estimates, mean
-       less 3 sigma of 30 samples) and dark_idle (rx_pulse level in the dark
-       at every corner).
+     - t_d at one trim code spread from 0.55 to 1.50 us over 30 mismatch
+       samples at tt (1 sigma 227 ns), because the delay current was copied
+       through minimum-size devices in weak inversion.
+     - critical
+     - Every device that sets or copies a delay current is a long unit
+       (lvt PMOS w=2 l=8, NMOS w=1 l=16), repeated rather than scaled, and
+       the replica only senses V_sw.
+     - delay_td_mismatch (sigma of t_d over 30 samples at tt, at most
+       80 ns); sampling_mismatch, whose bench prints t_d of every sample.
    * - 10
-     - If the mote drives rst_n from its system reset, the hard reset that
-       frame_start requests clears the decoder and the payload is lost.
-     - major
-     - rst_n is the power-on reset of the decoder and frame_start must never
-       drive it.
-     - Logic bench with the mote's hard reset modelled, not built yet
-       (pending).
+     - The line carried the received pulse, so zeros of 0.36 us at ff_hot
+       lost their clock edge.
+     - critical
+     - A launch flip-flop, D high, clocked by rx_pulse and cleared (master
+       and slave) while rx_clk is high, drives the line, so the line always
+       carries a pulse of about t_d.
+     - delay_short_pulse (three 0.30 us pulses, each must be clocked, every
+       corner); sampling and frame_pedestal at ff_hot.
    * - 11
-     - The decoder is clocked only by received pulses. A decoder that
-       registers T R and raises frame_end one clock later never shows it,
-       and one that holds frame_end high repeats it.
+     - The reference followed (2 VDD - V_SG,p - V_GS,n) / R while the line
+       switches at one threshold V_sw, so t_d after trim reached 1.36 us at
+       ss_cold and the trim code sat at 0 or 7 at the slow and fast
+       corners.
      - major
-     - frame_end is a one-clock strobe raised on the last bit of R. The
-       transmitter sends at least two idle symbols after T R, in which
-       frame_end rises and clears.
-     - frame bench (two idle symbols after T R, frame_end seen); the logic
-       bench that ends its stream there is not built yet (pending).
+     - A replica of one line stage at the line's currents, with two
+       matched followers and res_high_po, makes I_p = V_sw / R and
+       I_n = (VDD - V_sw) / R, so each stage takes R C.
+     - delay_td (t_d of the delay_line bench within 0.80 to 1.20 us at
+       every corner); delay_margin_drawn of ``signoff/prolux_delay.toml``
+       on the extracted line; sampling at every corner.
+   * - 12
+     - The line bias nets settled in 36 to 48 us after a supply ramp,
+       driven through stacks of nine long devices.
+     - major
+     - No stack of long devices on the diode side. The reference's loops
+       drive vbpd and vbnd directly, and the bias kick starts them.
+     - bias_startup at every corner and both ramps, read from one probe unit
+       on each line.
+   * - 13
+     - The slicing offset from a ratio of current densities was 2.1 mV at
+       ss_cold and 12.8 mV at ff_hot, where received zeros fell to 0.36 us.
+     - major
+     - An offset current drawn from stage 2's input node (finding 15).
+     - dark and dark_offset_corners at every corner; sampling and
+       frame_weak at ff_hot.
+   * - 14
+     - A raised slicing level shortens every received pulse, zeros and ones
+       alike, so the offset has an upper bound as well as a lower one.
+     - major
+     - The band is where w0 is 0.60 us or less and w1 1.40 us or more,
+       found by sweeping the offset at each process corner
+       (benches/offset_sweep.sp).
+     - dark_offset_corners; the received widths that the sampling bench
+       prints at every corner.
+   * - 15
+     - No single bias current keeps I_off R2 / (1 + A2) inside the band at
+       every corner.
+     - major
+     - I_off is a weighted sum of a V_sw / R copy and a constant-gm copy,
+       each weight a count of identical units.
+     - dark_offset_corners at every corner, dark_offset over 30 samples at
+       tt, and the crossings run recorded in the design notes.
+   * - 16
+     - The delay reference draws about 1.2 uA, which the plan had not
+       booked.
+     - minor
+     - Booked in the plan's power budget.
+     - active_power at tt.
