@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC   := build/logic
 LAYOUT  := build/layout
 
-.PHONY: all frame test check synth layout layout-png clean
+.PHONY: all frame offset-band test check synth layout layout-png clean
 
 all: synth
 
@@ -17,6 +17,12 @@ all: synth
 frame:
 	signoff sim signoff/prolux.toml frame --corner tt --at ipeak=9e-7 --at pedestal=0
 	@grep -h "decoded:" build/signoff/prolux.sim.frame/spec/frame/*/command.log
+
+# Received widths against the slicing offset, for choosing the offset weights.
+# The sweep range (sweep_from, sweep_step, sweep_points) must bracket both
+# edges of the band at each corner.
+offset-band:
+	signoff sim benches/offset_band.toml offset_sweep --corner $(or $(CORNER),tt) $(SWEEP)
 
 # ---- Logic ----------------------------------------------------------------------
 
@@ -37,10 +43,12 @@ layout:
 	mkdir -p $(LAYOUT)
 	$(LAYPY) layout/prolux_tia.py $(LAYOUT)/prolux_tia.gds
 	$(LAYPY) layout/prolux_delay.py $(LAYOUT)/prolux_delay.gds
+	$(LAYPY) layout/prolux_stage2.py $(LAYOUT)/prolux_stage2.gds
 
 layout-png: layout
 	$(LAYPY) layout/plot.py $(LAYOUT)/prolux_tia.gds doc/prolux_tia.png
 	$(LAYPY) layout/plot.py $(LAYOUT)/prolux_delay.gds doc/prolux_delay.png
+	$(LAYPY) layout/plot.py $(LAYOUT)/prolux_stage2.gds doc/prolux_stage2.png
 
 # ---- Checks ---------------------------------------------------------------------
 

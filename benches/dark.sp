@@ -21,7 +21,7 @@ xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
 * inverter input against the loop exactly as a fast input step would, so
 * sweeping it finds the input that turns rx_pulse on.
 xtia    pd pd tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_fb s2_out vdd_s2 0 vbp vbn prolux_stage2
+xstage2 tia_out s2_in s2_fb s2_out vdd_s2 0 vbp vbn vbpd prolux_stage2
 vstep   s2_in s2_fb dc 0 ac 1
 xlimit  s2_out rx_pulse vdd_lim 0 vbp vbn prolux_limiter
 
@@ -61,7 +61,7 @@ let s2_op_v = v(s2_in)
 echo "s2_op_v = $&s2_op_v"
 let half = 0.5*v(vdd)
 set half_text = "$&half"
-dc vstep -0.3 0.3 0.5m
+dc vstep -0.1 0.3 1m
 meas dc s2_rest     find v(s2_in)  at=0
 meas dc s2_out_rest find v(s2_out) at=0
 meas dc s2_flip     find v(s2_in)  when v(rx_pulse)=$half_text cross=1

@@ -23,9 +23,15 @@ iprobe  0 s2_in dc 0 ac 0
 
 * ---- Stage 2 and its load -------------------------------------------------------
 
-xstage2 tia_out s2_in s2_fb s2_out vdd 0 vbp vbn prolux_stage2
+xstage2 tia_out s2_in s2_fb s2_out vdd 0 vbp vbn vbpd prolux_stage2
 xlimit  s2_out rx_pulse vdd 0 vbp vbn prolux_limiter
 cw_s2   s2_out 0 3f
+
+* ---- Blocks kept as schematics --------------------------------------------------
+
+.include $ROOT/spice/prolux_bias.spice
+.include $ROOT/spice/prolux_tia.spice
+.include $ROOT/spice/prolux_limiter.spice
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ iprobe  0 pd dc 0 ac 0
 * ---- Amplifier and its load -----------------------------------------------------
 
 xtia    pd pdfb tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_in s2_out vdd 0 vbp vbn prolux_stage2
+xstage2 tia_out s2_in s2_in s2_out vdd 0 vbp vbn vbpd prolux_stage2
 xlimit  s2_out rx_pulse vdd 0 vbp vbn prolux_limiter
 cw_tia  tia_out 0 3f
 

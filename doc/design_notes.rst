@@ -281,3 +281,320 @@ into two of 5 um, the switching NMOS into two of 2 um, the source into two of
 The schematic now holds the same fingers, and rests at 840 mV too, with a
 worst phase margin of 62.1 deg at ss_cold and 2.9 uA (``signoff sim
 signoff/prolux_tia.toml tia_loop --schematic``).
+
+1.27 No headroom for the reference with standard PMOS units
+-----------------------------------------------------------
+
+The revised delay reference holds node vsw at V_sw with an NMOS follower
+whose drain is the vbpd diode, so the diode's V_SG and V_sw must fit under
+the supply with about 0.1 V to spare. A standard pfet_01v8 unit of
+w=2 l=8 needs 1.15 V of V_SG at 0.2 uA at tt and 1.25 V at ss_cold, and even
+l=1 needs 1.10 V at ss_cold (DC operating points, plain ngspice on the kit's
+models), against a V_sw of 0.62 V at tt and 0.68 V at ss_cold. The PMOS
+source units of the line and of the reference are therefore
+pfet_01v8_lvt w=2 l=8 (0.64 V at tt, 0.82 V at ss_cold, unit-to-unit current
+sigma 1.9 % at tt), and the followers are lvt NMOS. Each line stage is a
+prolux_csinv whose own PMOS source is held on, with the lvt unit above it.
+
+1.28 Delay reference resting without current
+--------------------------------------------
+
+The revised reference has a state in which every branch is off (vbpd near
+VDD, the replica's output low and both followers off). Simulated alone from
+a supply ramp without the bias kick, it stayed there at every corner, with
+I_p below 1 nA. The kick of prolux_bias pulls vbpd down, which turns the
+replica and the followers on. With it, the line currents settle within 5 %
+in 3.0 to 11.3 us of the start of the ramp (``signoff sim
+signoff/prolux.toml bias_startup``, tramp 1 and 10 us, tt, ss_cold and
+ff_hot, schematic).
+
+1.29 Trim step too large with 4 x 4 um units
+--------------------------------------------
+
+With 4 x 4 um MIM units and R near 2.5 MOhm, one trim unit added 107 ns to
+t_d in the trim search at tt (27 C, 1.8 V, schematic), which scales to about
+140 ns at ss against the 110 ns of the budget. A lower R would cost
+reference current, so every timing unit is now 3.4 x 3.4 um. The step is
+then 84 ns at tt, 106 ns at ss and 61 ns at ff, and codes 0 to 7 span 707 to
+1293 ns at tt, 867 to 1608 ns at ss and 563 to 990 ns at ff (``signoff sim
+signoff/prolux.toml delay_line``, trim search, schematic).
+
+1.30 Offset band moves against every bias current
+-------------------------------------------------
+
+Stage 2 draws its slicing offset as a current I_off from s2_in. The usable
+band was found with benches/offset_sweep.sp, which adds an ideal bench
+current to the generator's and measures the offset at s2_in from a DC sweep
+of the loop break, and the widest zero and narrowest one of the sampling
+pattern at 0.9 uA (``signoff sim`` on a copy of signoff/prolux.toml that
+lists the deck, post step ``python3 -m prolux.offset_band``, schematic). The
+band at each corner is given in the table below.
+
+========  ==============  ==============  ===================
+Corner    Band (mV)       I_off (nA)      Widths at the edges
+========  ==============  ==============  ===================
+ss_cold   7.68 to 12.0    17.4 to 27.2    1.479 us, 0.559 us
+tt        3.56 to 8.35    3.8 to 12.8     1.447 us, 0.547 us
+ff_hot    -1.96 to 4.76   -14.4 to -4.2   1.439 us, 0.485 us
+========  ==============  ==============  ===================
+
+The widths are the narrowest one at the lower edge (where the widest zero is
+0.60 us) and the widest zero at the upper edge (where the narrowest one is
+1.40 us). A raised offset shortens the pulses by 10 to 14 ns per mV at tt and
+ff_hot and by up to 22 ns per mV at ss_cold.
+
+Two effects work against a sum of positive copies. The received zeros come
+out long at ss_cold (0.72 us at no offset) and the ones short at ff_hot, so
+the band climbs towards ss_cold. The limiter's own threshold also sits below
+the stage 2 trip point by an amount that grows with VDD - V_SG,p - V_GS,n,
+so with I_off at zero the offset is already 0.15 mV at ss_cold, 1.5 mV at tt
+and 7.6 mV at ff_hot (linear fits of the sweeps). Each nA of I_off adds
+0.43 mV at ss_cold, 0.54 mV at tt and 0.66 mV at ff_hot. The first
+generator, twelve core units in series (I_c / 12), gave 3.13 mV at ss_cold,
+6.04 mV at tt and 14.47 mV at ff_hot (``signoff sim signoff/prolux.toml
+dark``, schematic), out of band at both outer corners.
+
+The generator therefore draws I_p / 4 through four delay line source units
+on vbpd and an NMOS turnaround, returns I_c / 2 through two core PMOS units
+on vbp, and draws a trim of I_c / 48. A unit on vbpd carries 248, 247 and
+222 nA and a core unit 83, 103 and 126 nA at ss_cold, tt and ff_hot, so the
+difference falls from ss_cold to ff_hot and changes sign. The main weights
+came from a fit of the three corners, and the trim from the dark bench,
+because the difference of the two copies came out 2.6 nA below the fit at tt
+and ff_hot. The offset at each corner and its margins are given in the
+table below (``signoff sim signoff/prolux.toml dark``, schematic). The lower
+limit at ff_hot is six times its noise estimate (1.46 mV), which lies above
+the band's lower edge.
+
+========  ===========  =================  ==================
+Corner    offset_mv    To the lower edge  To the upper edge
+========  ===========  =================  ==================
+ss_cold   9.28         1.60 mV            2.72 mV
+tt        6.95         3.39 mV            1.40 mV
+ff_hot    3.10         1.64 mV            1.66 mV
+========  ===========  =================  ==================
+
+The same bench at the four crossings (a copy of the configuration with the
+crossing corners added, not committed) gives 10.90 mV for ss at -40 C and
+1.98 V, 8.99 mV for ss with low passives at -40 C and 1.62 V, 2.26 mV for ff
+at 85 C and 1.62 V, and 2.41 mV for ff with high passives at 85 C and
+1.98 V. Each lies inside the band of its process corner, but the two ff
+crossings keep only 0.36 and 0.48 mV above six times their noise estimate.
+
+The signed weights cost matching. Over the 30 mismatch samples at tt the
+offset spreads with a sigma of 1.95 mV, against 0.93 mV for the core copy
+alone, and offset_margin_mv gives -0.19 mV at the mean less three sigma
+(``signoff sim signoff/prolux.toml dark --samples 30``, schematic), so the
+dark_offset row is missed. A trim of I_c / 40 raised the nominal offset to
+7.24 mV at tt and 3.48 mV at ff_hot, which would clear that row by about
+0.7 mV on the same spread, but it was not run with mismatch.
+
+Note that the offset rests on the difference of two copies near 60 and 50 nA,
+so a change in either line of a few percent moves it by about 1 mV. To find
+the weights again after a change of the reference or the limiter, run the
+offset sweep at each corner with a range that brackets both edges (the
+sweep_from, sweep_step and sweep_points parameters of the deck), fit the
+offset against I_off at each corner, take the unit currents of a core unit
+and of a delay line source unit at the same corner, choose the counts that
+centre the offset in every band, and set the trim from the dark bench.
+
+1.31 Slow DC sweep at ss_cold
+-----------------------------
+
+The first offset sweep ran its DC sweep of the loop break in 0.2 mV steps.
+At ss_cold every step needed gmin stepping, and one point of the sweep took
+4.3 minutes against 1 minute at tt. The break source is now swept in 1 mV
+steps, which moves s2_in by about 0.1 mV a step, and a point takes about
+1.2 minutes at ss_cold.
+
+1.32 MIM rows closer than Magic allows
+--------------------------------------
+
+The first drawn delay line failed Magic's capm.11 18 times, between rows of
+the timing MIM array (``signoff run signoff/prolux_delay.toml --only drc``).
+Magic keeps every capm 1.34 um from any met3 that is not its own plate, where
+the KLayout deck asks only 1.2 um between the bottom plates grown by 0.14 um.
+The rows stood 4.9 um apart (1.3 um from a capm to the next plate) and now
+stand 5.0 um apart.
+
+1.33 Trim lines too close at their via stacks
+---------------------------------------------
+
+The met3 trim lines failed m3.2 in both decks (8 in KLayout and 56 in Magic,
+then 4 in each after the trim switches moved), beside the via stacks that
+land on them. ``via()`` grows each met3 pad about its centre to met3's least
+area, a 0.5 um square, larger than the 0.4 um box it is given. The trim
+lines are now 0.85 um apart.
+
+1.34 Switching NMOS far from a substrate tie
+--------------------------------------------
+
+Magic reported LU.2 28 times on the first drawn delay line, because the
+switching NMOS of every stage sat 19 um from the p-tap under the vbnd units.
+Each switching NMOS, the clock buffer's NMOS and each trim switch now has a
+p-tap beside it.
+
+1.35 Trim nodes wired to a row of switches
+------------------------------------------
+
+In the first drawn delay line the trim switches sat in a row above the MIM
+array, and met1 lines up to 12 um long joined them to the bottom plates. On
+the extracted netlist each trim node carried 2.8 to 4.8 fF to other nets,
+and t4b2, which serves two units, carried less per unit than the single
+units. Bit 2 therefore weighed 4.25 times bit 0, and the step from code 3 to
+code 4 was 125 ns at ss, 27 C and 1.8 V, against the 110 ns of the budget
+(``signoff run signoff/prolux_delay.toml``, trim search). Each switch now sits
+under the bottom-plate tab of its own unit, and the trim nodes carry 1.8 to
+2.2 fF (3.1 fF for t4b2). The largest step at ss is 113 ns, still above the
+budget. t_d at code 0 moved by less than 1 ns, so the trim nodes do not
+cause the shift of entry 1.36.
+
+1.36 Drawn delay line against its schematic
+-------------------------------------------
+
+The drawn delay line (doc/prolux_delay.png) places each stage in a slice
+7.0 um wide, with its vbpd unit at the top, its switching pair in the middle
+and its vbnd unit below, so that the vbpd and vbnd units each stand in one
+row at one pitch. The timing MIM units stand in one array above the stages,
+one column for each stage's output and one orientation for all, with each
+trim switch under its own unit. Both flip-flops share a band below the line,
+with their latch MIM units under it. The schematic lost its estimated wire
+loads (the ideal capacitors of entry 1.24), and no other change was needed,
+since every device is drawn at the schematic's size.
+
+On the extracted netlist the stage outputs carry 2.5 fF (d8) to 12.4 fF (d2
+and d4) of wiring, against the 1 fF of each removed estimate. About 1.5 fF of
+that is for each unit, between its top-plate tab and its own bottom plate.
+t_d at code 0 (27 C, 1.8 V) rises from 684.5 to 918.1 ns at tt, from 842.3 to
+1094.8 ns at ss and from 541.9 to 752.3 ns at ff. The trim search therefore
+takes code 0 at ss, 95 ns above 1.00 us against the 55 ns of the budget,
+where the schematic ran out at code 7 at ff (968.5 ns). The row of the drawn
+block is met at every corner, as the table below gives.
+
+=======  ====  =========  ============  ====  =========  ============
+Corner   Extracted layout               Schematic
+-------  -----------------------------  -----------------------------
+\        Code  td_ns      margin_ns     Code  td_ns      margin_ns
+=======  ====  =========  ============  ====  =========  ============
+tt       1     1009.5     389.1         4     1032.6     366.1
+ss_cold  0     966.5      364.4         1     829.0      228.7
+ff_hot   4     1066.5     331.9         7     1008.6     390.0
+=======  ====  =========  ============  ====  =========  ============
+
+The extracted figures come from ``signoff run signoff/prolux_delay.toml``
+(SIGNOFF PASS in 60 s of wall time on two cores), and the schematic figures
+from ``signoff sim signoff/prolux_delay.toml delay_line --schematic``, both
+at zero_width = 0.6 us and one_width = 1.4 us.
+
+One base unit of stage 5 was then removed from the layout and the schematic,
+which leaves eight base units, so that the trim window again holds 1.00 us at
+every process. On the extracted layout the trim search now takes code 2 at tt
+(1010.2 ns), code 0 at ss (1005.0 ns) and code 5 at ff (983.0 ns), with the
+largest step 108 ns at ss. The margins are 382.6, 278.4 and 366.1 ns at tt,
+ss_cold and ff_hot, with t_d at the corner of 1016.0, 879.2 and 1032.3 ns
+(``signoff run signoff/prolux_delay.toml``, SIGNOFF PASS). The worst margin is
+lower than with nine units (364.4 ns at ss_cold), because t_d at ss falls by
+12.5 % from 27 C and 1.8 V to -40 C and 1.62 V, but the trim residual is back
+inside the 55 ns of the budget. Note that ss sits at code 0, so a slower
+process than the kit's ss corner would have no code left.
+
+1.37 Poly notch at the stage 2 input contact
+--------------------------------------------
+
+The first drawn stage 2 failed poly.2 twice in each deck (``signoff run
+signoff/prolux_stage2.toml --only drc,lvs``), at the contact that joins the
+switching NMOS gates of the inverter row to s2_in. The contact's poly arm was
+0.3 um tall against a gate 0.5 um long, which left a notch 0.2 um wide between
+the contact pad and the end of the gate row. That arm is now as tall as the
+gate. Arms that meet the 0.15 um PMOS gates stay 0.3 um tall and end 0.08 um
+short of the diffusion, so that they do not lengthen the channel at its edge.
+
+1.38 Stage 2 noise narrowed by a lumped R2
+------------------------------------------
+
+The kit's res_high_po places half of its poly capacitance at each terminal.
+R2 in one instance of 4768 um therefore put 0.30 to 0.33 pF on s2_out and as
+much on s2_fb, where the drawn resistor spreads it along 50 segments (about
+6 fF at each segment end). That lumped load narrowed the band of the dark
+bench's noise estimate, which integrates s2_out to 100 MHz. With R2 in the
+drawn 50 segments, the estimate rises from 0.172 to 0.236 mV at tt and from
+0.243 to 0.328 mV at ff_hot (``signoff sim signoff/prolux.toml dark``, schematic,
+table of entry 1.39). Putting the estimated wire loads of the first schematic
+back changes it by only 0.01 mV. The stage 2 loop's phase margin fell by 2 to
+5 deg with the same change and stays above 90 deg. The TIA, whose output
+no longer drives the lumped end of R2 through Cc, now keeps 77.5 deg at
+ss_cold and 2.9 uA, its worst case (``signoff sim signoff/prolux_tia.toml
+tia_loop``, extracted TIA and the segmented stage 2). R2's own thermal noise
+is in both figures, because the kit's res_high_po is a plain resistor model
+that ngspice makes noisy (a single w=0.35 l=1000 instance gives 135 nV per
+root Hz in .noise at 27 C, plain ngspice on the kit's models).
+
+1.39 Drawn stage 2 against its schematic
+----------------------------------------
+
+The drawn stage 2 (doc/prolux_stage2.png) is 85 x 123 um. Its ten inverter
+units stand in one row at a pitch of 2.8 um. Each unit is a column with its
+vbn source at the bottom, the switching pair in the middle and the held-on
+PMOS at the top, and the gates of each of the four devices run along the row
+as one poly strip. Cc is one MIM of 38.6 x 38.6 um above the offset generator,
+with its bottom plate tab on the left edge (tia_out) and its top plate landing
+on the right. R2 stands beside Cc as one bank of 50 segments of 95.36 um, from
+s2_fb at the landing to s2_out above the end of the inverter row. The offset
+generator's long NMOS units stand next to a vertical s2_in line between the
+generator and the inverter row, and their gates join the row's vbn gates in
+poly. The s2_in and s2_fb pins are 3.5 um apart, so that the level above can
+join them with a short strap.
+
+The schematic lost its estimated wire loads (cw_bottom, cw_s2_in and
+cw_s2_out), and R2 is listed as the drawn 50 segments. Each segment carries
+its own head resistance in the kit's model, so R2 is 4.681 MOhm at tt against
+4.634 MOhm as one instance of the same total length (1.0 % more, plain ngspice
+operating point). Every other device is drawn at its schematic size, with Cc
+as one instance. On the extracted netlist tia_out carries 27.2 fF to vss
+(estimated at 60 fF), s2_in 14.0 fF in all, s2_out 13.8 fF and s2_fb 11.5 fF
+to vss. The top plate's fringe and its landing add 131 fF between s2_fb and
+tia_out, which is 4.4 % more coupling in parallel with Cc.
+
+The table below gives the stage 2 loop's phase margin in degrees.
+
+=======  ================  =========  ================
+Corner   Extracted layout  Schematic  First schematic
+=======  ================  =========  ================
+tt       96.70             97.15      100.12
+ss_cold  93.13             93.70      98.78
+ff_hot   94.96             95.19      97.09
+=======  ================  =========  ================
+
+The extracted figures come from ``signoff run signoff/prolux_stage2.toml``
+(SIGNOFF PASS in 7 s of wall time on two cores), the schematic figures from
+``signoff sim signoff/prolux_stage2.toml stage2_loop --schematic``, and the
+first schematic's from the same command on the schematic with one R2 and the
+estimated wire loads.
+
+The dark bench gives the figures below, each from ``signoff sim
+signoff/prolux.toml dark --corner tt,ss_cold,ff_hot --samples 0``. The first
+schematic holds one R2, the wire loads and twelve long NMOS units in the offset
+generator. The segmented schematic holds the 50 segments and no wire loads,
+first with twelve long units and then with the ten of the current offset
+generator. The extracted row simulates the drawn stage 2 with ten units, from
+a copy of signoff/prolux.toml that gives stage 2 its layout.
+
+========  =========================  =========  ================  ========  ===============
+Corner    Netlist                    offset_mv  offset_margin_mv  noise_mv  rx_pulse_dark_v
+========  =========================  =========  ================  ========  ===============
+tt        first schematic            6.954      5.920             0.172     0.89 uV
+tt        segmented, twelve units    7.011      5.594             0.236     0.88 uV
+tt        segmented, ten units       7.270      5.858             0.235     0.89 uV
+tt        extracted, ten units       7.270      5.974             0.216     0.89 uV
+ss_cold   first schematic            9.281      8.485             0.133     0.087 uV
+ss_cold   segmented, twelve units    9.368      8.454             0.152     0.070 uV
+ss_cold   segmented, ten units       9.564      8.651             0.152     0.079 uV
+ss_cold   extracted, ten units       9.653      8.749             0.151     0.046 uV
+ff_hot    first schematic            3.095      1.639             0.243     146.2 uV
+ff_hot    segmented, twelve units    3.020      1.053             0.328     146.2 uV
+ff_hot    segmented, ten units       3.441      1.465             0.329     146.2 uV
+ff_hot    extracted, ten units       3.135      1.369             0.294     146.2 uV
+========  =========================  =========  ================  ========  ===============
+
+The margin at ff_hot is the smallest at every step, and it fell with the
+wider noise band of entry 1.38. The dark rows still hold at every corner.

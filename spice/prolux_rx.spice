@@ -12,7 +12,7 @@ xbias   vdd vss vbp vbn vbpd vbnd prolux_bias
 
 * front end
 xtia    pd pd tia_out vdd vss vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_in s2_out vdd vss vbp vbn prolux_stage2
+xstage2 tia_out s2_in s2_in s2_out vdd vss vbp vbn vbpd prolux_stage2
 xlimit  s2_out rx_pulse vdd vss vbp vbn prolux_limiter
 
 * clock and data recovery

@@ -9,13 +9,65 @@
 
 .include prolux_csinv.spice
 
-.subckt prolux_stage2 tia_out s2_in s2_fb s2_out vdd vss vbp vbn
+.subckt prolux_stage2 tia_out s2_in s2_fb s2_out vdd vss vbp vbn vbpd
 
 * ---- Coupling and feedback ------------------------------------------------------
 
 * Bottom plate (c1) goes to the driven side to keep its parasitic off s2_fb.
 xcc  s2_fb  tia_out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6         $ 3.0 pF, tau near 2 us
-xr2  s2_out s2_fb   vss sky130_fd_pr__res_high_po w=0.35 l=4768      $ 4.9 MOhm, tau near 2 us
+
+* R2 is drawn as 50 segments of 95.36 um, and each carries its own head
+* resistance in the kit's model, so every segment is listed.
+xr1  s2_fb  r1     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ 4.9 MOhm in all, tau near 2 us
+xr2  r1     r2     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr3  r2     r3     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr4  r3     r4     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr5  r4     r5     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr6  r5     r6     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr7  r6     r7     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr8  r7     r8     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr9  r8     r9     vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr10 r9     r10    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr11 r10    r11    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr12 r11    r12    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr13 r12    r13    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr14 r13    r14    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr15 r14    r15    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr16 r15    r16    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr17 r16    r17    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr18 r17    r18    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr19 r18    r19    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr20 r19    r20    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr21 r20    r21    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr22 r21    r22    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr23 r22    r23    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr24 r23    r24    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr25 r24    r25    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr26 r25    r26    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr27 r26    r27    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr28 r27    r28    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr29 r28    r29    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr30 r29    r30    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr31 r30    r31    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr32 r31    r32    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr33 r32    r33    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr34 r33    r34    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr35 r34    r35    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr36 r35    r36    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr37 r36    r37    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr38 r37    r38    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr39 r38    r39    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr40 r39    r40    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr41 r40    r41    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr42 r41    r42    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr43 r42    r43    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr44 r43    r44    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr45 r44    r45    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr46 r45    r46    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr47 r46    r47    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr48 r47    r48    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr49 r48    r49    vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
+xr50 r49    s2_out vss sky130_fd_pr__res_high_po w=0.35 l=95.36 $ segment
 
 * ---- Inverter units -------------------------------------------------------------
 
@@ -42,28 +94,63 @@ xu8  s2_in s2_out vdd vss vss vbn prolux_csinv
 xu9  s2_in s2_out vdd vss vss vbn prolux_csinv
 + wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ unit
 
-* ---- Slicing offset units -------------------------------------------------------
+* ---- Slicing offset current ----------------------------------------------------
 
-* These units have their NMOS source off and add PMOS width only. The lower
-* current density lifts the stage 2 trip point about 5 mV above the first
-* limiter threshold, referred to s2_in, which holds rx_pulse low in the dark.
-* Five units leave 3.8 mV after six times the rms noise, and more units shorten
-* the received one.
-xo0  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ 5 units, 4.8 mV offset at tt
-xo1  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo2  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo3  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
-xo4  s2_in s2_out vdd vss vss vss prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.5 wsp=1 lsp=0.15 wsn=1 lsn=4             $ offset unit
+* I_off is drawn from s2_in, so s2_out rests I_off R2 above the stage 2 trip
+* point and the offset at s2_in is I_off R2 / (1 + A2). I_off is I_p / 4 drawn
+* less I_c / 2 returned, plus I_c / 40 drawn. The band climbs from ff_hot to
+* ss_cold faster than I_p = V_sw / R falls, and the limiter's own offset grows
+* towards ff_hot, so the core copy enters with a negative weight. Each weight
+* is a count of identical units of the line it copies.
 
-* ---- Estimated parasitics -------------------------------------------------------
+* I_p / 4, four delay line source units in series
+xop1  op1    vbpd  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ delay line PMOS source unit
+xop2  op2    vbpd  op1    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit
+xop3  op3    vbpd  op2    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit
+xop4  om     vbpd  op3    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit
 
-cw_bottom tia_out vss 60f     $ MIM bottom plate (met3) to substrate
-cw_s2_in  s2_in   vss 2f
-cw_s2_out s2_out  vss 3f
+* turned around 1:1 into s2_in, two long units a side for matching
+xom1  om     om    om1    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ diode, 62 nA at tt
+xom2  om1    om    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ diode
+xom3  s2_in  om    om3    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ output
+xom4  om3    om    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ output
+
+* I_c / 2 returned, two core PMOS units (w=2 l=4 on vbp) in series
+xoc1  oc1    vbp   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ core PMOS unit
+xoc2  s2_in  vbp   oc1    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit, 52 nA at tt
+
+* I_c / 40, ten core NMOS units four times as long, in series. It sets
+* the difference of the two main copies, which came out 2.6 nA short at tt
+* and ff_hot, and lifts the offset clear of its mismatch spread at tt.
+xot1  s2_in  vbn   ot1    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ four core units long
+xot2  ot1    vbn   ot2    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot3  ot2    vbn   ot3    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot4  ot3    vbn   ot4    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot5  ot4    vbn   ot5    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot6  ot5    vbn   ot6    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot7  ot6    vbn   ot7    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot8  ot7    vbn   ot8    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot9  ot8    vbn   ot9    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+xot10 ot9    vbn   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
 
 .ends prolux_stage2

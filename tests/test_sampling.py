@@ -5,11 +5,11 @@
 import pytest
 
 from prolux import spice
-from prolux.benches.sampling import slicing_offset
+from prolux.benches.sampling import SWEEP, slicing_offset
 
 
 def sweep_of(step_at, rising=True):
-    sweep = [-0.3 + 0.001 * k for k in range(601)]
+    sweep = [-SWEEP + 0.002 * k for k in range(round(SWEEP / 0.001) + 1)]
     high = [1.8 if (v > step_at) == rising else 0.0 for v in sweep]
     return sweep, high
 
@@ -25,13 +25,13 @@ def test_negative_offset_keeps_its_sign():
 
 
 def test_no_crossing_fails():
-    sweep = [-0.3 + 0.001 * k for k in range(601)]
+    sweep = [-SWEEP + 0.002 * k for k in range(round(SWEEP / 0.001) + 1)]
     with pytest.raises(spice.SimulationError):
         slicing_offset(sweep, [1.8] * len(sweep), 0.9)
 
 
 def test_two_crossings_fail():
-    sweep = [-0.3 + 0.001 * k for k in range(601)]
+    sweep = [-SWEEP + 0.002 * k for k in range(round(SWEEP / 0.001) + 1)]
     level = [1.8 if -0.1 < v < 0.1 else 0.0 for v in sweep]
     with pytest.raises(spice.SimulationError):
         slicing_offset(sweep, level, 0.9)

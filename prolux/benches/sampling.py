@@ -7,7 +7,7 @@ from .. import linecode, margin, receiver, spice, trim, waveform
 # Eight long pulses pull the coupled baseline one way, three short ones the
 # other, and the lone pulses on either side see the largest distortion.
 PATTERN = "0" + "1" * 8 + "000" + "1"
-SWEEP = 0.3
+SWEEP = 0.2
 
 
 def sliced_top(folder):
@@ -50,7 +50,7 @@ def main():
     # The sweep needs the supply at its final value, not the ramp's start.
     control = (f"wrdata pulses.txt v(rx_pulse) v(rx_clk)\n"
                f"alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]\n"
-               f"dc v.xrx.vslice {-SWEEP} {SWEEP} 1m\n"
+               f"dc v.xrx.vslice {-SWEEP} {SWEEP} 2m\n"
                f"wrdata slicing.txt v(rx_pulse)\n")
     deck, starts, _ = receiver.deck(
         "sampling bench", corner, bits, ipeak, pedestal, code, control=control,
