@@ -598,3 +598,84 @@ ff_hot    extracted, ten units       3.135      1.369             0.294     146.
 
 The margin at ff_hot is the smallest at every step, and it fell with the
 wider noise band of entry 1.38. The dark rows still hold at every corner.
+
+1.40 Corner crossings
+---------------------
+
+The shortest bench of each block was run once outside CI at four crossings
+of the specification's ranges, from a copy of the sign-off configuration with
+the crossing corners added (``signoff sim`` on an uncommitted copy, as the
+tool notes describe). The crossings are slow transistors at -40 C and 1.98 V
+(ss_cold_hv), fast transistors at 85 C and 1.62 V (ff_hot_lv), slow
+transistors with low passives at -40 C and 1.62 V (ss_passive_low), and fast
+transistors with high passives at 85 C and 1.98 V (ff_passive_high). The TIA
+and the delay line ran extracted. Stage 2 ran as its schematic with one R2
+instance in the loop, start-up and delay line runs and drawn in the last
+sampling runs at ss_cold_hv and ss_passive_low. The dark runs used the offset
+generator with I_c / 48.
+
+The table below gives the worst figure of each bench at each crossing.
+
+===============  =========  ===========  ==========  ========  ===================  =============
+Crossing         TIA PM     Stage 2 PM   Start-up    Offset    Delay line t_d,      Sampling
+                 (deg)      (deg)        (us)        (mV)      margin (ns)          margin (ns)
+===============  =========  ===========  ==========  ========  ===================  =============
+ss_cold_hv       62.8       119.3        12.0        10.90     956.4, 354.3         423.4
+ff_hot_lv        65.0       101.0        11.7        2.26      1035.1, 363.4        435.1
+ss_passive_low   63.0       94.3         11.2        8.99      840.9, 240.9         296.3
+ff_passive_high  66.3       95.5         11.6        2.41      1300.4, 95.3         21.2
+===============  =========  ===========  ==========  ========  ===================  =============
+
+Every offset lies inside the band of its process corner (entry 1.30). At
+ff_passive_high the trim search takes code 0 and still gives 1175.1 ns at
+27 C and 1.8 V, so t_d at the crossing is 1300.4 ns, outside the 0.80 to
+1.20 us of the project row delay_td, and the receiver's sampling margin falls
+to 21.2 ns against the 150 ns of the specification. The cause is in entry
+1.41. That case is listed in signoff/pending.
+
+1.41 Fast transistors lengthen the falling stages
+-------------------------------------------------
+
+At the same passives and supply, the line is about 17 % slower with fast
+transistors than with slow ones (code 0 at 27 C and 1.8 V: 1175.1 ns at
+ff_passive_high against 1005.0 ns at ss_cold_hv, and 697.6 ns at ff_hot
+against 587.3 ns at ss_passive_low). Timing each stage from its input's
+crossing of V_sw to its output's (plain ngspice on the trim deck of those
+runs, code 0) shows that the rising stages take the same time at both
+processes (122.6 against 117.2 ns for stage 2), while the falling stages take
+26 to 29 % longer with fast transistors (303.6 against 239.8 ns for stage 3,
+203.6 against 161.0 ns for stage 7). While a falling stage's input rises
+slowly through the switching region, its PMOS keeps sourcing up to I_p until
+the input passes VDD - V_SG,p, so the output falls with I_n - I_p instead of
+I_n. With fast transistors V_SG,p is smaller and the overlap lasts longer.
+The replica in the reference senses V_sw at DC, where no such overlap
+exists, so the reference cannot correct it. The spread is inside the trim
+range at the three corners of the sign-off, but not where fast transistors
+meet high passives. A fix must shorten the overlap in the line itself (for
+example a weaker PMOS side on the stages whose active edge falls, with the
+line's recovery time checked against the bit period), and it needs a new
+drawn line.
+
+1.42 Slicing sweep of the sampling bench at ss
+----------------------------------------------
+
+With the offset generator of entry 1.30, the sampling bench's DC sweep of its
+break source between stage 2 and the limiter needed gmin stepping at every
+point at ss, and the bench ran past its 10 minute limit at ss_cold_hv and
+ss_passive_low. The sweep now spans -0.2 to 0.2 V in 2 mV steps (200 points
+against 600), which still holds the 119 mV offset at ss_cold_hv, and the
+bench takes 4 min 44 s at ss_cold (``signoff sim signoff/prolux.toml
+sampling --corner ss_cold``). The dark bench's sweep was cut in the same way
+to -0.1 to 0.3 V in 1 mV steps.
+
+1.43 Offset mismatch at tt
+--------------------------
+
+The offset generator takes the difference of two copies near 60 and 50 nA,
+which doubled the offset's mismatch spread (sigma 1.95 mV at tt, against
+0.93 mV for a core copy alone), and with the trim at I_c / 48 the row
+dark_offset gave -0.19 mV at the mean less three sigma of 30 samples. The
+trim was raised to I_c / 40 (ten units), which lifts the offset by about
+0.3 mV at tt, and the row now gives 0.014 mV (``signoff sim
+signoff/prolux.toml dark --samples 30``, schematic stage 2). That is met, but
+only just. Larger copy devices would shrink the spread itself.
