@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sky130 import (Drawing, box, mim, mosfet, pin, poly_contact, single, tap,  # noqa: E402
-                    turned, via)
+                    turned, via, via1, vertical, horizontal)
 
 # ---- Floorplan -----------------------------------------------------------------
 
@@ -129,21 +129,6 @@ def slice_x(stage):
 # =============================================================================
 # Wiring helpers
 # =============================================================================
-
-def via1(drawing, cx, cy):
-    """One via between met1 and met2, long in y."""
-    drawing.rect("via", box(cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075))
-    drawing.rect("met1", box(cx - 0.13, cy - 0.16, cx + 0.13, cy + 0.16))
-    drawing.rect("met2", box(cx - 0.13, cy - 0.16, cx + 0.13, cy + 0.16))
-
-
-def vertical(drawing, layer, x, y1, y2, width):
-    return drawing.rect(layer, box(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2)))
-
-
-def horizontal(drawing, layer, y, x1, x2, width):
-    return drawing.rect(layer, box(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2))
-
 
 def spine_tap(drawing, spine, y1, y2):
     """Stack from a met1 rail up to a met4 supply spine."""

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sky130 import (SD, Drawing, box, mim, pin, poly_contact, res_high_po, single,  # noqa: E402
-                    tap, turned, via)
+                    tap, turned, via, via1, vertical, horizontal)
 
 # ---- Floorplan -----------------------------------------------------------------
 
@@ -55,21 +55,6 @@ R2_SEGMENTS = 50
 # =============================================================================
 # Helpers
 # =============================================================================
-
-def via1(drawing, cx, cy):
-    """One via between met1 and met2."""
-    drawing.rect("via", box(cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075))
-    drawing.rect("met1", box(cx - 0.13, cy - 0.16, cx + 0.13, cy + 0.16))
-    drawing.rect("met2", box(cx - 0.13, cy - 0.16, cx + 0.13, cy + 0.16))
-
-
-def vertical(drawing, layer, x, y1, y2, width):
-    return drawing.rect(layer, box(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2)))
-
-
-def horizontal(drawing, layer, y, x1, x2, width):
-    return drawing.rect(layer, box(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2))
-
 
 def upright(drawing, kind, w, l, cx, bottom):
     """One-finger device centred on cx, gate across, source strip at the bottom."""

@@ -457,3 +457,18 @@ def poly_contact(drawing, cx, cy):
     drawing.rect("li", grow(cut, LI_LICON))
     drawing.rect("mcon", cut)
     return drawing.rect("met1", grow(cut, 0.06, 0.085))
+
+
+def via1(drawing, cx, cy):
+    """One via between met1 and met2, centred at (cx, cy), long in y."""
+    drawing.rect("via", box(cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075))
+    drawing.rect("met1", box(cx - 0.13, cy - 0.16, cx + 0.13, cy + 0.16))
+    drawing.rect("met2", box(cx - 0.13, cy - 0.16, cx + 0.13, cy + 0.16))
+
+
+def vertical(drawing, layer, x, y1, y2, width):
+    return drawing.rect(layer, box(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2)))
+
+
+def horizontal(drawing, layer, y, x1, x2, width):
+    return drawing.rect(layer, box(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2))
