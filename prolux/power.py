@@ -37,25 +37,29 @@ def value_at(time, values, when):
     return values[-1]
 
 
-def average_power(time, current, volts, start, stop):
-    """Mean power delivered by a fixed-voltage source over a window.
-
-    The current is the source's branch current as ngspice reports it, which
-    is negative while the source delivers power."""
-    check_record(time, current)
+def time_average(time, values, start, stop):
+    """Mean of a record over a window, by trapezoids with interpolated ends."""
+    check_record(time, values)
     if not stop > start:
         raise ValueError("the window must end after it starts")
     if start < time[0] or stop > time[-1]:
         raise ValueError(f"window {start:.4e} to {stop:.4e} s is not inside the record")
 
-    # trapezoids over the window, its ends interpolated
-    points = [(start, value_at(time, current, start))]
-    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
-    points.append((stop, value_at(time, current, stop)))
-    charge = 0.0
-    for (t0, i0), (t1, i1) in zip(points, points[1:]):
-        charge += 0.5 * (i0 + i1) * (t1 - t0)
-    return -volts * charge / (stop - start)
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    return area / (stop - start)
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power delivered by a fixed-voltage source over a window.
+
+    The current is the source's branch current as ngspice reports it, which
+    is negative while the source delivers power."""
+    return -volts * time_average(time, current, start, stop)
 
 
 def pwl_points(time, values, tolerance):

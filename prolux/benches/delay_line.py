@@ -2,7 +2,7 @@
 # delay_line.py: sampling margin of the delay line alone
 # =============================================================================
 
-from .. import linecode, margin, spice, trim, waveform
+from .. import linecode, margin, power, spice, trim, waveform
 
 # A zero follows a one, and ones follow zeros, so that both widths meet the
 # line in either state of the previous bit.
@@ -52,16 +52,7 @@ def average(time, value, start, end):
     """Time average of a sampled waveform between two instants."""
     if not time[0] <= start < end <= time[-1]:
         raise spice.SimulationError("averaging window outside the run")
-    total = 0.0
-    for k in range(1, len(time)):
-        left, right = max(time[k - 1], start), min(time[k], end)
-        if right <= left:
-            continue
-        span = time[k] - time[k - 1]
-        at_left = value[k - 1] + (value[k] - value[k - 1]) * (left - time[k - 1]) / span
-        at_right = value[k - 1] + (value[k] - value[k - 1]) * (right - time[k - 1]) / span
-        total += 0.5 * (at_left + at_right) * (right - left)
-    return total / (end - start)
+    return power.time_average(time, value, start, end)
 
 
 def deck(corner, code, widths):
