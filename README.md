@@ -117,7 +117,7 @@ extracted layout, with the blocks around it as schematics.
 
 Each table below was generated from the report of the run named above it. The status column gives, as signoff reports it, whether a figure comes from the schematic or from an extracted layout. Where it says only met or missed, the figure comes from the drawn block's extracted netlist.
 
-`signoff run signoff/prolux.toml (.ci/run, clean clone of daae740)`
+`signoff run signoff/prolux.toml (.ci/run, clean clone of ff34f84)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -145,19 +145,19 @@ Each table below was generated from the report of the run named above it. The st
 | rx_clk edges after three 0.30 us pulses | at least 3 | 3 | edges | tt one_width=1.4e-06 zero_width=6e-07 | 3 | 3 | met on the schematic |
 | deliberate slicing offset less six rms noise estimates, nominal run | at least 0 | 1.3693 | mV | ff_hot | 1.3693 | 8.7491 | met on the schematic |
 
-`signoff run signoff/prolux_tia.toml (.ci/run, clean clone of daae740)`
+`signoff run signoff/prolux_tia.toml (.ci/run, clean clone of ff34f84)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent | at least 45 | 77.51 | deg | ss_cold iph=2.9e-06 | 77.51 | 82.12 | met |
 
-`signoff run signoff/prolux_stage2.toml (.ci/run, clean clone of daae740)`
+`signoff run signoff/prolux_stage2.toml (.ci/run, clean clone of ff34f84)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | resistively fed-back loop of the drawn second stage | at least 45 | 93.13 | deg | ss_cold | 93.13 | 96.7 | met |
 
-`signoff run signoff/prolux_delay.toml (.ci/run, clean clone of daae740)`
+`signoff run signoff/prolux_delay.toml (.ci/run, clean clone of ff34f84)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
