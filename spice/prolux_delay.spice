@@ -2,7 +2,7 @@
 * prolux_delay.spice: launched delay line and sampling flip-flop
 * ==============================================================================
 
-.include prolux_csinv.spice
+.include prolux_linestage.spice
 
 .subckt prolux_delay rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd vss vbpd vbnd
 
@@ -82,93 +82,84 @@ xclls3  ls3      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above th
 
 * ---- Delay line -------------------------------------------------------------------
 
-* Each stage is a prolux_csinv starved on its NMOS side by one vbnd unit, with
-* its own PMOS source held on and one lvt PMOS unit on vbpd above it. A
-* standard long PMOS needs up to 1.25 V of V_SG at ss_cold, which leaves the
-* reference no headroom, so the PMOS units are lvt. The short switching pair
-* keeps V_sw plus the PMOS switch's V_SG below 1.62 V at ss_cold.
+* Four timing stages, each a prolux_linestage whose output carries the timing
+* capacitors. A timing stage's output ramps with I_p = V_sw / R from ground,
+* or with I_n = (VDD - V_sw) / R from VDD, and the next sense stage, the same
+* prolux_linestage with no capacitor, trips when the ramp crosses V_sw, so
+* each timing stage takes R C either way. The sense stage gives the next
+* timing stage's switches a fast edge. A switch pair driven by the slow ramp
+* itself keeps its PMOS sourcing until the input passes VDD - V_SG,p, and
+* that overlap lengthened the falling stages by a fraction that depends on
+* the process. Every timing node rests low, so the launch is inverted first.
 
-xmls1   p1       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs1     launch   d1       p1       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls2   p2       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs2     d1       d2       p2       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls3   p3       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs3     d2       d3       p3       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls4   p4       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs4     d3       d4       p4       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls5   p5       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs5     d4       d5       p5       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls6   p6       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs6     d5       d6       p6       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls7   p7       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs7     d6       d7       p7       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
-xmls8   p8       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ one vbpd unit, the same as the reference diode
-xs8     d7       d8       p8       vss      vss      vbnd     prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ short pair for headroom, one vbnd unit
+xmip    launchb  launch   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum, drives one switch pair
+xmin    launchb  launch   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+
+xt1     launchb  d1       vdd      vss  vbpd vbnd  prolux_linestage wsw=0.42 $ timing stage 1, launched by a fast edge
+xs2     d1       g2       vdd      vss  vbpd vbnd  prolux_linestage $ sense stage, trips at V_sw
+xt2     g2       d2       vdd      vss  vbpd vbnd  prolux_linestage wsw=0.42 $ timing stage 2
+xs3     d2       g3       vdd      vss  vbpd vbnd  prolux_linestage $ sense stage
+xt3     g3       d3       vdd      vss  vbpd vbnd  prolux_linestage wsw=0.42 $ timing stage 3
+xs4     d3       g4       vdd      vss  vbpd vbnd  prolux_linestage $ sense stage
+xt4     g4       d4       vdd      vss  vbpd vbnd  prolux_linestage wsw=0.42 $ timing stage 4
+xs5     d4       g5       vdd      vss  vbpd vbnd  prolux_linestage $ sense stage, ends the line
 
 * ---- Base capacitors ------------------------------------------------------------
 
-* Every timing capacitor is the same 3.4 x 3.4 um unit. Stages 1, 3, 5 and 7 rest
-* high, so their units go to vdd and the supply ramp carries those nodes to
-* their resting level. Stage 8 carries none and gives the buffer a fast edge.
+* Every timing capacitor is the same 4 x 4 um unit, returned to vss because
+* every timing node rests low. Seven base units against seven trim units give
+* a trim range of 1.9 to 1 at the line's parasitic load, which spans the
+* passives' spread (res and cap high against low) with the transistors'.
 
-xcb1a   d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb1b   d1       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb2a   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb3a   d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb3b   d3       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb5a   d5       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb6a   d6       vss      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xcb7a   d7       vdd      sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xcb1a   d1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xcb2a   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xcb2b   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xcb3a   d3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xcb3b   d3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xcb4a   d4       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xcb4b   d4       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 
 * ---- Trim capacitors ------------------------------------------------------------
 
-* Binary-weighted units on stages 2, 4 and 6, which rest low, so an open
-* switch cannot take a plate below ground. trim0 adds one unit, trim1 two and
-* trim2 four.
+* Binary-weighted units, one switch under each: trim0 adds one unit, trim1
+* two and trim2 four. A node resting low keeps an open switch's plate at or
+* above ground.
 
-xct20a  d2       t2b0     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xct22a  d2       t2b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xct41a  d4       t4b1     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xct42a  d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xct42b  d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xct61a  d6       t6b1     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
-xct62a  d6       t6b2     sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26 fF unit
+xct10   d1       t1b0     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xct12   d1       t1b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xct21   d2       t2b1     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xct22   d2       t2b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xct31   d3       t3b1     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xct32   d3       t3b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
+xct42   d4       t4b2     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 
 * trim switches
-xmt2b0  t2b0     trim0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
-xmt2b2  t2b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
-xmt4b1  t4b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
-xmt4b2  t4b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
-xmt6b1  t6b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
-xmt6b2  t6b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on two units at ss_cold
+xmt10   t1b0     trim0    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
+xmt12   t1b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
+xmt21   t2b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
+xmt22   t2b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
+xmt31   t3b1     trim1    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
+xmt32   t3b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
+xmt42   t4b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
 
 * ---- Clock buffer ------------------------------------------------------------
 
-xmbp1   clkn     d8       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum, d8 carries no MIM
-xmbn1   clkn     d8       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmcp    c5       g5       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum, g5 carries no MIM
+xmcn    c5       g5       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
+xmbp1   clkn     c5       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26                    $ minimum
+xmbn1   clkn     c5       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum
 xmbp2   rx_clk   clkn     vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
 + ad=0.9744 as=0.9744 pd=7.3 ps=7.3                      $ four times minimum, 60 fF of decoder clock pins

@@ -2,18 +2,16 @@
 * prolux_delayref.spice: delay line current reference, I = V_sw / R
 * ==============================================================================
 
-.include prolux_csinv.spice
+.include prolux_linestage.spice
 
 .subckt prolux_delayref vdd vss vbpd vbnd
 
 * ---- Switching threshold replica ---------------------------------------------
 
 * One line stage at the line's own currents, used as the error amplifier. Its
-* input settles where the stage trips, so node vsw is the line's V_sw.
-xmsr    sr       vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ line PMOS source unit
-xcsr    vsw      amp      sr       vss  vss  vbnd  prolux_csinv
-+ wp=2 lp=0.15 wn=2 lgn=0.15 wsp=1 lsp=0.15 wsn=1 lsn=16  $ line stage, PMOS side on through the lvt unit
+* input settles where the stage trips, so node vsw is the V_sw of the line's
+* sense stages.
+xcsr    vsw      amp      vdd      vss  vbpd vbnd  prolux_linestage $ one line stage, as the line's sense stages
 xcamp   amp      vss      sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, dominant pole of the V_sw loop
 
 * ---- I_p = V_sw / R ------------------------------------------------------------
