@@ -7,24 +7,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from types import SimpleNamespace  # noqa: E402
+
 from sky130 import (Drawing, box, mim, mosfet, pin, poly_contact, single, tap,  # noqa: E402
                     turned, via, via1, vertical, horizontal)
 
 # ---- Floorplan -----------------------------------------------------------------
 
 PITCH     = 7.0      # stage slice and timing MIM column
-ORIGIN    = 4.0      # slice 0, which only carries the launch wire
+ORIGIN    = 4.0      # slice 0, which carries the launch inverter
 VSS_SPINE = (1.0, 2.0)
 VDD_SPINE = (2.6, 3.6)
 RIGHT     = 97.5
 BOTTOM    = -45.2
-TOP       = 32.1
+TOP       = 33.9
 
 # Stage slices, y = 0 at the bottom of the switching PMOS
 VDD_RAIL   = (12.8, 13.4)
 SOURCE_TOP = 12.26    # top of the vbpd unit's diff
 VBPD_Y     = 8.0
-VSS_LINE   = (2.195, 2.535)
 HEAD_Y     = -0.45    # input gate contacts
 HOP        = (-0.61, -0.29)
 DRAIN_Y    = 1.0
@@ -35,10 +36,11 @@ MID_RAIL   = (-21.6, -21.0)
 
 # Timing MIM array
 CAP_BOTTOM = 14.0
-CAP_PITCH  = 5.0
+CAP_PITCH  = 5.6
+CAP_SIZE   = 4.0
 TRIM_BUS   = {"trim0": 1.2, "trim1": 1.8, "trim2": 2.4}
-TRIM_Y     = {"trim0": 29.0, "trim1": 29.85, "trim2": 30.7}
-TOP_RAIL   = (31.3, 31.9)
+TRIM_Y     = {"trim0": 30.8, "trim1": 31.65, "trim2": 32.5}
+TOP_RAIL   = (33.1, 33.7)
 
 # Flip-flop band
 BAND_N_BOTTOM = -23.14
@@ -51,23 +53,25 @@ LATCH_LEFT    = 6.5
 BOTTOM_STRAP  = (-45.0, -44.4)
 
 # Bottom plates of the timing units, row 0 nearest the stages. Every unit's
-# top plate is its stage's output.
+# top plate is its stage's output. The odd slices are the timing stages.
 UNITS = {
-    1: ["vdd", "vdd"],
-    2: ["vss", "t2b0", "t2b2"],
-    3: ["vdd", "vdd"],
-    4: ["t4b1", "t4b2", "t4b2"],
-    5: ["vdd"],
-    6: ["vss", "t6b1", "t6b2"],
-    7: ["vdd"],
+    1: ["vss", "t1b0", "t1b2"],
+    3: ["vss", "t2b1", "t2b2"],
+    5: ["vss", "t3b1", "t3b2"],
+    7: ["vss", "vss", "t4b2"],
 }
 
 # Trim switch of each switched bottom plate: gate and the row it sits under
 SWITCHES = {
-    2: {"t2b0": ("trim0", 1), "t2b2": ("trim2", 2)},
-    4: {"t4b1": ("trim1", 0), "t4b2": ("trim2", 1)},
-    6: {"t6b1": ("trim1", 1), "t6b2": ("trim2", 2)},
+    1: {"t1b0": ("trim0", 1), "t1b2": ("trim2", 2)},
+    3: {"t2b1": ("trim1", 1), "t2b2": ("trim2", 2)},
+    5: {"t3b1": ("trim1", 1), "t3b2": ("trim2", 2)},
+    7: {"t4b2": ("trim2", 2)},
 }
+
+# Switching pair width: narrow in the timing stages, as drawn in the schematic
+TIMING_SWITCH = 0.42
+SENSE_SWITCH  = 2.0
 
 # Flip-flop devices in placing order: name, kind, w, drain, gate, source
 FLIPFLOPS = [
@@ -142,6 +146,7 @@ def spine_tap(drawing, spine, y1, y2):
 def stage(drawing, number):
     """vbpd unit, switching pair, vbnd unit and output spine of one stage."""
     x = slice_x(number)
+    width = TIMING_SWITCH if number in UNITS else SENSE_SWITCH
 
     # vbpd unit, drain at the bottom
     upper = turned(drawing, lambda d: mosfet(d, "pfet_01v8_lvt", 2, 8, 1, 0, 0), 270, x + 0.545, SOURCE_TOP)
@@ -152,19 +157,13 @@ def stage(drawing, number):
     # own well, tied to the vbpd unit's drain
     drawing.rect("nwell", box(x + 0.07, -0.18, x + 3.91, 2.18))
     well_tie = tap(drawing, "ntap", box(x + 0.25, 1.0, x + 0.7, 2.0))
-    held = single(drawing, "pfet_01v8", 1, 0.15, x + 1.4, 1.0)
-    switch_p = single(drawing, "pfet_01v8", 2, 0.15, x + 3.0, 0.0)
-    switch_n = single(drawing, "nfet_01v8", 2, 0.15, x + 3.0, NMOS_TOP - 2)
+    switch_p = single(drawing, "pfet_01v8", width, 0.15, x + 3.0, 0.0 if width > 1 else 1.3)
+    switch_n = single(drawing, "nfet_01v8", width, 0.15, x + 3.0, NMOS_TOP - width)
 
-    supply_x = held.source.center().x
+    supply_x = x + 1.535
     vertical(drawing, "met2", supply_x, upper.drain.center().y, 1.5 - 0.16, 0.26)
     via1(drawing, supply_x, 1.5)
-    drawing.rect("met1", box(well_tie.left, 1.35, held.source.right, 1.65))
-    drawing.rect("met1", box(held.drain.left, 1.35, switch_p.source.right, 1.65))
-
-    # held-on PMOS gate on the vss line
-    drawing.rect("poly", box(held.gate.left, held.gate.top - 0.05, held.gate.right, 2.3))
-    poly_contact(drawing, held.gate.center().x, sum(VSS_LINE) / 2)
+    drawing.rect("met1", box(well_tie.left, 1.35, switch_p.source.right, 1.65))
 
     # input gates, one poly from the PMOS to the NMOS
     drawing.rect("poly", box(switch_p.gate.left, switch_n.gate.top - 0.1,
@@ -197,49 +196,67 @@ def stage(drawing, number):
 
     # output spine up the stage's MIM column
     rows = len(UNITS.get(number, []))
-    spine_top = DRAIN_Y + 0.16 if rows == 0 else CAP_BOTTOM + CAP_PITCH * (rows - 1) + 1.7
+    spine_top = DRAIN_Y + 0.16 if rows == 0 else CAP_BOTTOM + CAP_PITCH * (rows - 1) + CAP_SIZE / 2
     vertical(drawing, "met2", x + 5.5, HOP[0], spine_top, 0.4)
 
 
+def inverter(drawing, x, wp, wn):
+    """Kit-sized inverter: input head at HEAD_Y, sources to the rails."""
+    p = single(drawing, "pfet_01v8", wp, 0.15, x, 0.0)
+    n = single(drawing, "nfet_01v8", wn, 0.15, x, NMOS_TOP - wn)
+    drawing.rect("poly", box(p.gate.left, n.gate.top - 0.1, p.gate.right, p.gate.bottom + 0.1))
+    head_x = p.diff.right + 0.32
+    drawing.rect("poly", box(p.gate.left, HEAD_Y - 0.165, head_x + 0.165, HEAD_Y + 0.165))
+    poly_contact(drawing, head_x, HEAD_Y)
+    via1(drawing, head_x, HEAD_Y)
+    drawing.rect("met1", box(p.drain.left, n.drain.top - 0.1, p.drain.right, p.drain.bottom + 0.1))
+    drawing.rect("met1", box(p.source.left, p.source.top - 0.1, p.source.right, VDD_RAIL[0] + 0.3))
+    drawing.rect("met1", box(n.source.left, MID_RAIL[0] + 0.3, n.source.right, n.source.bottom + 0.1))
+    tap(drawing, "ptap", box(n.diff.left, n.diff.bottom - 0.9, n.diff.right, n.diff.bottom - 0.3))
+    return SimpleNamespace(head=head_x, drain=p.drain.center().x, low_drain=n.drain.center().y)
+
+
+def launch_inverter(drawing):
+    """launchb for the first timing stage; returns the input column's x."""
+    x = ORIGIN + 1.0
+    gate = inverter(drawing, x, 0.84, 0.42)
+    drawing.rect("nwell", box(x - 0.6, -0.18, x + 2.0, 3.6))
+
+    # launchb over to the first stage's input hop
+    hop_x = slice_x(1) - 1.5
+    via1(drawing, gate.drain, 0.42)
+    drawing.rect("met2", box(gate.drain - 0.13, 0.26, hop_x + 0.2, 0.58))
+    vertical(drawing, "met2", hop_x, HOP[0], 0.58, 0.4)
+    return gate.head
+
+
 def clock_buffer(drawing):
-    """Two inverters after stage 8; clkn leaves downwards to the flip-flops."""
+    """Three inverters after the last sense stage; clkn leaves downwards to the flip-flops."""
     x = slice_x(9)
-    first_p = single(drawing, "pfet_01v8", 0.84, 0.15, x + 1.0, 0.0)
-    first_n = single(drawing, "nfet_01v8", 0.42, 0.15, x + 1.0, NMOS_TOP - 0.42)
-    second_p = single(drawing, "pfet_01v8", 3.36, 0.15, x + 3.5, 0.0)
-    second_n = single(drawing, "nfet_01v8", 1.68, 0.15, x + 3.5, NMOS_TOP - 1.68)
-    drawing.rect("nwell", box(x + 0.5, -0.18, x + 5.0, 3.6))
+    first = inverter(drawing, x + 1.0, 0.84, 0.42)
+    second = inverter(drawing, x + 2.5, 0.84, 0.42)
+    third = inverter(drawing, x + 4.0, 3.36, 1.68)
+    drawing.rect("nwell", box(x + 0.5, -0.18, x + 6.5, 3.6))
 
-    heads = []
-    for p, n in ((first_p, first_n), (second_p, second_n)):
-        drawing.rect("poly", box(p.gate.left, n.gate.top - 0.1, p.gate.right, p.gate.bottom + 0.1))
-        head_x = p.diff.right + 0.32
-        drawing.rect("poly", box(p.gate.left, HEAD_Y - 0.165, head_x + 0.165, HEAD_Y + 0.165))
-        poly_contact(drawing, head_x, HEAD_Y)
-        via1(drawing, head_x, HEAD_Y)
-        drawing.rect("met1", box(p.drain.left, n.drain.top - 0.1, p.drain.right, p.drain.bottom + 0.1))
-        drawing.rect("met1", box(p.source.left, p.source.top - 0.1, p.source.right, VDD_RAIL[0] + 0.3))
-        drawing.rect("met1", box(n.source.left, MID_RAIL[0] + 0.3, n.source.right, n.source.bottom + 0.1))
-        heads.append(head_x)
+    # g5 in
+    drawing.rect("met2", box(x - 1.5 - 0.2, HOP[0], first.head + 0.13, HOP[1]))
 
-    # substrate tie beside the NMOS
-    tap(drawing, "ptap", box(first_n.diff.left, -3.2, first_n.diff.right, -2.6))
+    # c5 to the second inverter
+    via1(drawing, first.drain, 0.42)
+    drawing.rect("met2", box(first.drain - 0.13, 0.26, second.head + 0.13, 0.58))
+    vertical(drawing, "met2", second.head, HEAD_Y, 0.58, 0.26)
 
-    # d8 in
-    drawing.rect("met2", box(x - 1.5 - 0.2, HOP[0], heads[0] + 0.13, HOP[1]))
-
-    # clkn to the second inverter and down
-    clkn_x = first_p.drain.center().x
-    via1(drawing, clkn_x, 0.42)
-    drawing.rect("met2", box(clkn_x - 0.13, 0.26, heads[1] + 0.13, 0.58))
-    vertical(drawing, "met2", heads[1], HEAD_Y, 0.58, 0.26)
+    # clkn to the third inverter and down
+    low = second.low_drain
+    via1(drawing, second.drain, low)
+    drawing.rect("met2", box(second.drain - 0.13, low - 0.16, third.head + 0.13, low + 0.16))
+    vertical(drawing, "met2", third.head, HEAD_Y, low - 0.16, 0.26)
 
     # rx_clk out
-    clock_x = second_p.drain.center().x
-    via1(drawing, clock_x, 2.0)
-    drawing.rect("met2", box(clock_x - 0.13, 1.84, RIGHT, 2.16))
+    via1(drawing, third.drain, 2.0)
+    drawing.rect("met2", box(third.drain - 0.13, 1.84, RIGHT, 2.16))
     pin(drawing, "met2", box(RIGHT - 0.9, 1.84, RIGHT, 2.16), "rx_clk")
-    return heads[1]
+    return third.head
 
 
 # =============================================================================
@@ -272,15 +289,8 @@ def capacitors(drawing):
     for number, plates in UNITS.items():
         x = slice_x(number)
         bottoms = [CAP_BOTTOM + CAP_PITCH * row for row in range(len(plates))]
-        tabs = [mim(drawing, 3.4, 3.4, x + 0.3, bottom).bottom for bottom in bottoms]
+        tabs = [mim(drawing, CAP_SIZE, CAP_SIZE, x + 0.3, bottom).bottom for bottom in bottoms]
         tab_x = tabs[0].center().x
-
-        # plates on vdd join down to the rail
-        if set(plates) == {"vdd"}:
-            rail = sum(VDD_RAIL) / 2
-            vertical(drawing, "met2", tab_x, rail - 0.2, tabs[-1].top, 0.4)
-            via1(drawing, tab_x, rail)
-            continue
 
         # vss on the left, trim gate buses under the plates
         vss_x = x - 0.95
@@ -318,7 +328,7 @@ def flipflops(drawing, launch_x, clkn_x):
         tab = unit.bottom.center().x
         vertical(drawing, "met2", tab, sum(BOTTOM_STRAP) / 2 - 0.2, unit.bottom.bottom + 0.2, 0.4)
         via1(drawing, tab, sum(BOTTOM_STRAP) / 2)
-    columns.append((launch_x, "launch", "above", HOP[1]))
+    columns.append((launch_x, "launch", "above", HEAD_Y))
     columns.append((clkn_x, "clkn", "above", HEAD_Y))
     columns.append((4.3, "vdd", "rail", None))
 
@@ -411,15 +421,14 @@ def draw():
         stage(drawing, number)
     clkn_x = clock_buffer(drawing)
     capacitors(drawing)
-    launch_x = slice_x(1) - 1.5
-    vertical(drawing, "met2", launch_x, HOP[0], HOP[1], 0.4)
+    launch_x = launch_inverter(drawing)
     flipflops(drawing, launch_x, clkn_x)
 
     # ---- Wells and ties --------------------------------------------------------
 
-    line_right = slice_x(9) + 5.0
-    drawing.rect("nwell", box(slice_x(1) - 0.5, SOURCE_TOP - 8.58 - 0.18, line_right, VDD_RAIL[1] + 0.08))
-    tap(drawing, "ntap", box(slice_x(1), VDD_RAIL[0] + 0.075, line_right - 0.5, VDD_RAIL[1] - 0.075))
+    line_right = slice_x(9) + 6.5
+    drawing.rect("nwell", box(ORIGIN + 0.3, SOURCE_TOP - 8.58 - 0.18, line_right, VDD_RAIL[1] + 0.08))
+    tap(drawing, "ntap", box(ORIGIN + 0.5, VDD_RAIL[0] + 0.075, line_right - 0.5, VDD_RAIL[1] - 0.075))
     tap(drawing, "ptap", box(5.0, MID_RAIL[0] + 0.075, RIGHT - 1.0, MID_RAIL[1] - 0.075))
     tap(drawing, "ptap", box(5.0, TOP_RAIL[0] + 0.075, line_right, TOP_RAIL[1] - 0.075))
     tap(drawing, "ptap", box(5.0, BOTTOM_STRAP[0] + 0.075, RIGHT - 1.0, BOTTOM_STRAP[1] - 0.075))
@@ -428,18 +437,16 @@ def draw():
 
     drawing.rect("met1", box(VDD_SPINE[0], VDD_RAIL[0], line_right, VDD_RAIL[1]))
     spine_tap(drawing, VDD_SPINE, *VDD_RAIL)
-    for rail, right in ((TOP_RAIL, line_right + 0.5), (MID_RAIL, RIGHT), (BOTTOM_STRAP, RIGHT),
-                        (VSS_LINE, slice_x(8) + 2.0)):
+    for rail, right in ((TOP_RAIL, line_right + 0.5), (MID_RAIL, RIGHT), (BOTTOM_STRAP, RIGHT)):
         drawing.rect("met1", box(VSS_SPINE[0], rail[0], right, rail[1]))
-        low, high = (rail[0] - 0.03, rail[1] + 0.03) if rail == VSS_LINE else rail
-        spine_tap(drawing, VSS_SPINE, low, high)
+        spine_tap(drawing, VSS_SPINE, *rail)
 
     # ---- Bias and trim lines ---------------------------------------------------
 
     drawing.rect("met3", box(0.0, VBPD_Y - 0.2, slice_x(8) + 3.4, VBPD_Y + 0.2))
     drawing.rect("met3", box(0.0, VBND_Y - 0.2, slice_x(8) + 2.6, VBND_Y + 0.2))
     for name, y in TRIM_Y.items():
-        drawing.rect("met3", box(0.0, y - 0.15, slice_x(6) + 3.0, y + 0.15))
+        drawing.rect("met3", box(0.0, y - 0.15, slice_x(7) + 3.0, y + 0.15))
         pin(drawing, "met3", box(0.0, y - 0.15, 0.9, y + 0.15), name)
 
     # ---- Ports -----------------------------------------------------------------

@@ -109,15 +109,13 @@ xs5     d4       g5       vdd      vss  vbpd vbnd  prolux_linestage $ sense stag
 * ---- Base capacitors ------------------------------------------------------------
 
 * Every timing capacitor is the same 4 x 4 um unit, returned to vss because
-* every timing node rests low. Seven base units against seven trim units give
-* a trim range of 1.9 to 1 at the line's parasitic load, which spans the
-* passives' spread (res and cap high against low) with the transistors'.
+* every timing node rests low. Five base units against seven trim units give
+* a trim range of about 1.9 to 1 with the drawn line's wiring, which spans the
+* passives' spread (res and cap high against low) and the transistors'.
 
 xcb1a   d1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 xcb2a   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
-xcb2b   d2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 xcb3a   d3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
-xcb3b   d3       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 xcb4a   d4       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 xcb4b   d4       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF unit
 
