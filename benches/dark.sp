@@ -9,7 +9,11 @@ dark: front end in the dark, slicing offset and noise
 vdd     vdd     0 dc {vdd} pwl(0 0 2u {vdd})
 vs2     vdd_s2  0 dc {vdd} pwl(0 0 2u {vdd})
 vlim    vdd_lim 0 dc {vdd} pwl(0 0 2u {vdd})
-xbias   vdd 0 vbp vbn vbpd vbnd prolux_bias
+
+* vbpd exists only with the reference's diode in the delay line, so an idle
+* line is placed beside the bias.
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
+xdelay  0 line_clk line_data 0 0 0 vdd 0 vbpd vbnd vsw vswn prolux_delay
 
 * ---- Photodiode, dark -----------------------------------------------------------
 

@@ -23,7 +23,11 @@ offset_sweep: received widths against the slicing offset current
 * ---- Supply and bias ------------------------------------------------------------
 
 vdd     vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-xbias   vdd 0 vbp vbn vbpd vbnd prolux_bias
+
+* vbpd exists only with the reference's diode in the delay line, so an idle
+* line is placed beside the bias.
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
+xdelay  0 line_clk line_data 0 0 0 vdd 0 vbpd vbnd vsw vswn prolux_delay
 
 * ---- Photodiode and light -------------------------------------------------------
 

@@ -1,10 +1,8 @@
 * ==============================================================================
-* prolux_bias.spice: constant-gm bias with start-up
+* prolux_bias.spice: constant-gm bias, start-up and delay reference resistors
 * ==============================================================================
 
-.include prolux_delayref.spice
-
-.subckt prolux_bias vdd vss vbp vbn vbpd vbnd
+.subckt prolux_bias vdd vss vbp vbn vbpd vbnd vsw vswn
 
 * ---- Constant-gm core ---------------------------------------------------------
 
@@ -63,8 +61,22 @@ xmku vbnd  kickb vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 xmkp vbpd  kick  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ discharges 2 pF of line gates within the kick
 
-* ---- Delay line reference --------------------------------------------------------
+* ---- Delay line reference resistors ------------------------------------------
 
-xdref vdd vss vbpd vbnd prolux_delayref
+* The matched devices of the reference sit in prolux_delay beside the line's
+* source units. Its followers hold vsw and vswn at V_sw, so xrp1 to xrp4 set
+* I_p = V_sw / R, and xru1 to xru4 carry (VDD - V_sw) / R into vswn.
+xrp1    vsw      rp1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4, R of 2.5 MOhm sets an 84 ns trim step at tt
+xrp2    rp1      rp2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xrp3    rp2      rp3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xrp4    rp3      vss      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xru1    vdd      ru1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xru2    ru1      ru2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xru3    ru2      ru3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xru4    ru3      vswn     vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xrn1    vswn     rn1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4, returns xmup
+xrn2    rn1      rn2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xrn3    rn2      rn3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+xrn4    rn3      vss      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 
 .ends prolux_bias

@@ -3,8 +3,9 @@
 * ==============================================================================
 
 .include prolux_linestage.spice
+.include prolux_delayref.spice
 
-.subckt prolux_delay rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd vss vbpd vbnd
+.subckt prolux_delay rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd vss vbpd vbnd vsw vswn
 
 * ---- Launch flip-flop ----------------------------------------------------------
 
@@ -79,6 +80,12 @@ xcllm3  lm3      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above th
 xclls1  ls1      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
 xcllq   launch   vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
 xclls3  ls3      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above the simulator charge tolerance
+
+* ---- Current reference -------------------------------------------------------
+
+* The replica, the diodes and the followers that set I_p and I_n are placed
+* beside the line's source units. Their resistors are in prolux_bias.
+xref    vdd      vss      vbpd     vbnd vsw  vswn  prolux_delayref
 
 * ---- Delay line -------------------------------------------------------------------
 

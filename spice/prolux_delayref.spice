@@ -1,10 +1,10 @@
 * ==============================================================================
-* prolux_delayref.spice: delay line current reference, I = V_sw / R
+* prolux_delayref.spice: matched devices of the delay line current reference
 * ==============================================================================
 
 .include prolux_linestage.spice
 
-.subckt prolux_delayref vdd vss vbpd vbnd
+.subckt prolux_delayref vdd vss vbpd vbnd vsw vswn
 
 * ---- Switching threshold replica ---------------------------------------------
 
@@ -16,34 +16,25 @@ xcamp   amp      vss      sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, dominan
 
 * ---- I_p = V_sw / R ------------------------------------------------------------
 
+* The follower holds vsw at V_sw across the resistor string in prolux_bias,
+* so the diode carries V_sw / R.
 xmpd    vbpd     vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ vbpd diode, one line unit
 xmfp    vbpd     amp      vsw      vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ follower, holds vsw; lvt for headroom at ss_cold
-xrp1    vsw      rp1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4, R of 2.5 MOhm sets an 84 ns trim step at tt
-xrp2    rp1      rp2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xrp3    rp2      rp3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xrp4    rp3      vss      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 
 * ---- I_n = (VDD - V_sw) / R -----------------------------------------------------
 
 * A second follower on the same gate holds vswn at V_sw. It runs at I_p from
-* xmup, which rn1 to rn4 return to ground, so xmnd sinks exactly the current
-* of the upper resistor. vbnd is the follower's drain, the loop's only slow
-* node, and settles with the line's gate capacitance.
+* xmup, which the lower resistor in prolux_bias returns to ground, so xmnd
+* sinks exactly the current of the upper resistor. vbnd is the follower's
+* drain, the loop's only slow node, and settles with the line's gate
+* capacitance.
 xmup    vbnd     vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ I_p into the follower
 xmfn    vbnd     amp      vswn     vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ matches xmfp, so vswn follows vsw
 xmnd    vswn     vbnd     vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                        $ line NMOS source unit
-xru1    vdd      ru1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xru2    ru1      ru2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xru3    ru2      ru3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xru4    ru3      vswn     vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xrn1    vswn     rn1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4, returns xmup
-xrn2    rn1      rn2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xrn3    rn2      rn3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
-xrn4    rn3      vss      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 
 .ends prolux_delayref

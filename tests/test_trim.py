@@ -2,10 +2,12 @@
 # test_trim.py: trim code choice
 # =============================================================================
 
+import re
+
 import pytest
 
-from prolux.trim import block_includes, choose_code, deck, defined_blocks
-from prolux.spice import trim_header, SimulationError
+from prolux.trim import block_includes, choose_code, deck, defined_blocks, line_circuit
+from prolux.spice import ROOT, trim_header, SimulationError
 
 
 def test_nearest_code_is_chosen():
@@ -90,3 +92,24 @@ def test_trim_deck_measures_after_the_settling_time(tmp_path):
     assert text.count("meas tran td_rise") == 8
     assert text.count("td=1.100e-05") == 16
     assert "alter vtrim2 dc = 1.8" in text
+
+
+def pins(block):
+    text = (ROOT / "spice" / f"{block}.spice").read_text()
+    found = re.search(rf"^\.subckt\s+{block}\s+(.*)$", text, re.M)
+    return found.group(1).split()
+
+
+def connections(circuit, name, block):
+    nodes = next(line.split() for line in circuit.splitlines() if line.startswith(name))
+    assert nodes[-1] == block
+    return dict(zip(pins(block), nodes[1:-1], strict=True))
+
+
+def test_line_shares_the_reference_nets_with_the_bias():
+    circuit = line_circuit("1.8", "0 1.8", line_supply="vdd_line")
+    bias = connections(circuit, "xbias", "prolux_bias")
+    line = connections(circuit, "xdelay", "prolux_delay")
+    for pin in ("vbpd", "vbnd", "vsw", "vswn"):
+        assert bias[pin] == line[pin] == pin
+    assert line["vdd"] == "vdd_line" and bias["vdd"] == "vdd"
