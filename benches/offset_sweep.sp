@@ -24,10 +24,11 @@ offset_sweep: received widths against the slicing offset current
 
 vdd     vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 
-* vbpd exists only with the reference's diode in the delay line, so an idle
-* line is placed beside the bias.
+* The delay line's reference is taken alone from its schematic, because vbpd
+* exists only with its diode and a whole idle line slows the run.
 xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
-xdelay  0 line_clk line_data 0 0 0 vdd 0 vbpd vbnd vsw vswn prolux_delay
+xref    vdd 0 vbpd vbnd vsw vswn prolux_delayref
+.include $ROOT/spice/prolux_delayref.spice
 
 * ---- Photodiode and light -------------------------------------------------------
 

@@ -7,10 +7,10 @@ stage2_loop: stage 2 feedback loop gain
 
 vdd     vdd 0 {vdd}
 
-* vbpd exists only with the reference's diode in the delay line, so an idle
-* line is placed beside the bias.
+* The delay line's reference is taken alone from its schematic, because vbpd
+* exists only with its diode and a whole idle line slows the run.
 xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
-xdelay  0 line_clk line_data 0 0 0 vdd 0 vbpd vbnd vsw vswn prolux_delay
+xref    vdd 0 vbpd vbnd vsw vswn prolux_delayref
 
 * ---- Driving side ---------------------------------------------------------------
 
@@ -34,7 +34,7 @@ cw_s2   s2_out 0 3f
 * ---- Blocks kept as schematics --------------------------------------------------
 
 .include $ROOT/spice/prolux_bias.spice
-.include $ROOT/spice/prolux_delay.spice
+.include $ROOT/spice/prolux_delayref.spice
 .include $ROOT/spice/prolux_tia.spice
 .include $ROOT/spice/prolux_limiter.spice
 

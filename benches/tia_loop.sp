@@ -7,10 +7,10 @@ tia_loop: TIA loop gain with the photodiode and the stage 2 input
 
 vdd     vdd 0 {vdd}
 
-* vbpd exists only with the reference's diode in the delay line, so an idle
-* line is placed beside the bias.
+* The delay line's reference is taken alone from its schematic, because vbpd
+* exists only with its diode and a whole idle line slows the run.
 xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
-xdelay  0 line_clk line_data 0 0 0 vdd 0 vbpd vbnd vsw vswn prolux_delay
+xref    vdd 0 vbpd vbnd vsw vswn prolux_delayref
 
 * ---- Photodiode -----------------------------------------------------------------
 
@@ -34,7 +34,7 @@ cw_tia  tia_out 0 3f
 * ---- Blocks kept as schematics --------------------------------------------------
 
 .include $ROOT/spice/prolux_bias.spice
-.include $ROOT/spice/prolux_delay.spice
+.include $ROOT/spice/prolux_delayref.spice
 .include $ROOT/spice/prolux_stage2.spice
 .include $ROOT/spice/prolux_limiter.spice
 

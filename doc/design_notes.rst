@@ -679,3 +679,46 @@ trim was raised to I_c / 40 (ten units), which lifts the offset by about
 0.3 mV at tt, and the row now gives 0.014 mV (``signoff sim
 signoff/prolux.toml dark --samples 30``, schematic stage 2). That is met, but
 only just. Larger copy devices would shrink the spread itself.
+
+1.44 Sense stages in the delay line
+-----------------------------------
+
+The falling stages of entry 1.41 were slow because a stage's switching pair
+was driven by the previous stage's ramp. The line now has four timing stages,
+each followed by a sense stage. A timing stage is the same starved inverter
+as before, with narrow switches (0.42 um), and its output carries the timing
+units. A sense stage is the replica's own stage with no capacitor, so it trips
+where the ramp crosses V_sw and gives the next timing stage's switches an edge
+of a few ns. The replica in the reference is one sense stage. Every timing node
+rests low, so a kit inverter on the launch comes first, and the held-on PMOS
+of the old stage is gone, with the switching PMOS's body on its source.
+
+At 27 C and 1.8 V, code 0, the line with high passives gave 881.4 ns with slow
+transistors and 957.8 ns with fast ones, and with low passives 480.4 and
+535.1 ns (``signoff sim`` of delay_line at ss_cold, ff_passive_high,
+ss_passive_low and ff_hot, schematic, on the copy of the configuration of
+entry 1.40). The fast to slow ratio fell from 1.17 to 1.09 and 1.11. Per
+stage, the timing ramps now differ by 3 to 6 % between the processes and the
+sense stages take 12 to 40 ns, longer with fast transistors.
+
+The passives alone spread code 0 by 1.8 to 1, more than the trim's 1.7 to 1
+of the first try with 26 fF units and eight base units. The units are now
+4 x 4 um (34 fF) and the base was cut to five, because the drawn line's
+wiring adds about 11 fF to each timing node (8.8 fF of it to vss, from the
+extracted netlist) and lifted code 0 by 170 ns at tt. On the extracted line
+the trim spans 671 to 1309 ns at tt, and the chosen code runs from 1 (high
+passives) to 7 (low passives). The table below gives t_d after trim at each
+corner and crossing (``signoff sim`` of delay_line on the copy of the
+configuration, extracted line).
+
+===============  ======  =========  ===========
+Corner           Code    t_d (ns)   Margin (ns)
+===============  ======  =========  ===========
+tt               4       1039.4     359.9
+ss_cold          2       1033.3     365.7
+ff_hot           7       1052.7     344.9
+ss_cold_hv       2       1033.8     365.4
+ff_hot_lv        7       1037.7     361.3
+ss_passive_low   7       921.9      322.2
+ff_passive_high  1       1080.5     317.8
+===============  ======  =========  ===========

@@ -143,8 +143,10 @@ def spine_tap(drawing, spine, y1, y2):
 # Delay stages
 # =============================================================================
 
-def stage(drawing, number):
-    """vbpd unit, switching pair, vbnd unit and output spine of one stage."""
+def stage(drawing, number, chained=True):
+    """vbpd unit, switching pair, vbnd unit and output spine of one stage.
+
+    The reference's replica is not chained: no hop in, no spine out."""
     x = slice_x(number)
     width = TIMING_SWITCH if number in UNITS else SENSE_SWITCH
 
@@ -171,7 +173,8 @@ def stage(drawing, number):
     head_x = x + 4.05
     drawing.rect("poly", box(switch_p.gate.left, HEAD_Y - 0.165, head_x + 0.165, HEAD_Y + 0.165))
     poly_contact(drawing, head_x, HEAD_Y)
-    drawing.rect("met2", box(x - 1.5 - 0.2, HOP[0], head_x + 0.13, HOP[1]))
+    if chained:
+        drawing.rect("met2", box(x - 1.5 - 0.2, HOP[0], head_x + 0.13, HOP[1]))
     via1(drawing, head_x, HEAD_Y)
 
     # output
@@ -197,7 +200,8 @@ def stage(drawing, number):
     # output spine up the stage's MIM column
     rows = len(UNITS.get(number, []))
     spine_top = DRAIN_Y + 0.16 if rows == 0 else CAP_BOTTOM + CAP_PITCH * (rows - 1) + CAP_SIZE / 2
-    vertical(drawing, "met2", x + 5.5, HOP[0], spine_top, 0.4)
+    if chained:
+        vertical(drawing, "met2", x + 5.5, HOP[0], spine_top, 0.4)
 
 
 def inverter(drawing, x, wp, wn):
@@ -236,7 +240,7 @@ def clock_buffer(drawing):
     first = inverter(drawing, x + 1.0, 0.84, 0.42)
     second = inverter(drawing, x + 2.5, 0.84, 0.42)
     third = inverter(drawing, x + 4.0, 3.36, 1.68)
-    drawing.rect("nwell", box(x + 0.5, -0.18, x + 6.5, 3.6))
+    drawing.rect("nwell", box(x + 0.5, -0.18, x + 5.0, 3.6))
 
     # g5 in
     drawing.rect("met2", box(x - 1.5 - 0.2, HOP[0], first.head + 0.13, HOP[1]))
@@ -252,11 +256,97 @@ def clock_buffer(drawing):
     drawing.rect("met2", box(second.drain - 0.13, low - 0.16, third.head + 0.13, low + 0.16))
     vertical(drawing, "met2", third.head, HEAD_Y, low - 0.16, 0.26)
 
-    # rx_clk out
-    via1(drawing, third.drain, 2.0)
-    drawing.rect("met2", box(third.drain - 0.13, 1.84, RIGHT, 2.16))
-    pin(drawing, "met2", box(RIGHT - 0.9, 1.84, RIGHT, 2.16), "rx_clk")
+    # rx_clk out on met3, over the reference
+    via(drawing, box(third.drain - 0.13, 1.8, third.drain + 0.27, 2.2), "met1", "met3")
+    drawing.rect("met3", box(third.drain - 0.13, 1.85, RIGHT, 2.15))
+    pin(drawing, "met3", box(RIGHT - 0.9, 1.85, RIGHT, 2.15), "rx_clk")
     return third.head
+
+
+# =============================================================================
+# Current reference
+# =============================================================================
+
+def unit(drawing, x):
+    """A vbpd unit as drawn in the line, source on the rail and gate on vbpd."""
+    device = turned(drawing, lambda d: mosfet(d, "pfet_01v8_lvt", 2, 8, 1, 0, 0), 270, x + 0.545, SOURCE_TOP)
+    drawing.rect("met1", box(device.source.left, device.source.top - 0.1, device.source.right, VDD_RAIL[0] + 0.3))
+    gate_x = device.gate.center().x
+    via(drawing, box(gate_x - 0.2, VBPD_Y - 0.2, gate_x + 0.2, VBPD_Y + 0.2), "met1", "met3")
+    return device
+
+
+def follower(drawing, x):
+    """lvt NMOS follower in a slice's switch row, gate contact above it."""
+    device = single(drawing, "nfet_01v8_lvt", 2, 2, x + 1.0, NMOS_TOP - 2)
+    gate_x = device.gate.center().x
+    drawing.rect("poly", box(device.gate.left, device.gate.top - 0.05, device.gate.right, HEAD_Y + 0.165))
+    poly_contact(drawing, gate_x, HEAD_Y)
+    via1(drawing, gate_x, HEAD_Y)
+    vertical(drawing, "met2", gate_x, HEAD_Y, DRAIN_Y + 0.16, 0.26)
+    return device
+
+
+def reference(drawing):
+    """Replica stage, vbpd diode, followers, xmup and xmnd beside the line's units."""
+    replica, diode, mirror = slice_x(10), slice_x(11), slice_x(12)
+
+    # replica stage: vsw in, amp out
+    stage(drawing, 10, chained=False)
+
+    # vbpd diode and its follower; the riser takes both drains to the vbpd line
+    upper = unit(drawing, diode)
+    first = follower(drawing, diode)
+    riser = diode + 4.0
+    drawing.rect("met2", box(upper.drain.left, upper.drain.bottom, riser + 0.13, upper.drain.top))
+    via1(drawing, riser, upper.drain.center().y)
+    drawing.rect("met1", box(first.drain.left, -1.66, riser + 0.15, -1.34))
+    vertical(drawing, "met1", riser, -1.66, VBPD_Y + 0.2, 0.3)
+    via(drawing, box(riser - 0.2, VBPD_Y - 0.2, riser + 0.2, VBPD_Y + 0.2), "met1", "met3")
+
+    # vsw from the follower's source to the replica's input
+    source_x = first.source.center().x
+    drawing.rect("met1", box(first.source.left, first.source.top - 0.1, first.source.right, HOP[1]))
+    via1(drawing, source_x, HEAD_Y)
+    drawing.rect("met2", box(replica + 4.05 - 0.13, HOP[0], source_x + 0.13, HOP[1]))
+    pin(drawing, "met2", box(diode - 1.0, HOP[0], diode - 0.5, HOP[1]), "vsw")
+
+    # xmnd, a vbnd unit, with its tie as in the line
+    lower = turned(drawing, lambda d: mosfet(d, "nfet_01v8", 1, 16, 1, 0, 0), 90, diode + 3.65, SINK_TOP - 16.58)
+    drawing.rect("met1", box(lower.source.left, MID_RAIL[0] + 0.3, lower.source.right, lower.source.bottom + 0.1))
+    gate_x = lower.gate.center().x
+    via(drawing, box(gate_x - 0.2, VBND_Y - 0.2, gate_x + 0.2, VBND_Y + 0.2), "met1", "met3")
+    tie = tap(drawing, "ptap", box(diode + 4.4, -2.9, diode + 4.9, -1.4))
+    drawing.rect("met1", box(lower.source.left, lower.source.top - 0.1, tie.right, tie.bottom + 0.1))
+
+    # xmup and the second follower; the riser takes both drains to the vbnd line
+    upper = unit(drawing, mirror)
+    second = follower(drawing, mirror)
+    riser = mirror + 4.0
+    drawing.rect("met2", box(upper.drain.left, upper.drain.bottom, riser + 0.13, upper.drain.top))
+    via1(drawing, riser, upper.drain.center().y)
+    drawing.rect("met1", box(second.drain.left, -1.66, riser + 0.15, -1.34))
+    vertical(drawing, "met1", riser, VBND_Y - 0.2, upper.drain.center().y + 0.16, 0.3)
+    via(drawing, box(riser - 0.2, VBND_Y - 0.2, riser + 0.2, VBND_Y + 0.2), "met1", "met3")
+    tie = tap(drawing, "ptap", box(mirror + 4.4, -2.9, mirror + 4.9, -1.4))
+    drawing.rect("met1", box(tie.left, MID_RAIL[0] + 0.3, tie.right, tie.bottom + 0.1))
+
+    # vswn from xmnd's drain to the second follower's source
+    source_x = second.source.center().x
+    low = lower.drain.center().y
+    drawing.rect("met2", box(lower.drain.left, low - 0.16, source_x + 0.13, low + 0.16))
+    via1(drawing, source_x, low)
+    drawing.rect("met1", box(second.source.left, low - 0.16, second.source.right, second.source.bottom + 0.1))
+    pin(drawing, "met2", box(mirror - 1.0, low - 0.16, mirror - 0.5, low + 0.16), "vswn")
+
+    # amp to both follower gates and up to its capacitor
+    drawing.rect("met2", box(replica + 5.0, DRAIN_Y - 0.16, mirror + 2.4, DRAIN_Y + 0.16))
+    cap = mim(drawing, 12, 12, replica - 6.0, CAP_BOTTOM)
+    amp_x = cap.top.center().x
+    vertical(drawing, "met2", amp_x, DRAIN_Y - 0.16, cap.top.center().y, 0.4)
+    tab_x = cap.bottom.center().x
+    vertical(drawing, "met2", tab_x, cap.bottom.center().y, sum(TOP_RAIL) / 2, 0.4)
+    via1(drawing, tab_x, sum(TOP_RAIL) / 2)
 
 
 # =============================================================================
@@ -420,13 +510,14 @@ def draw():
     for number in range(1, 9):
         stage(drawing, number)
     clkn_x = clock_buffer(drawing)
+    reference(drawing)
     capacitors(drawing)
     launch_x = launch_inverter(drawing)
     flipflops(drawing, launch_x, clkn_x)
 
     # ---- Wells and ties --------------------------------------------------------
 
-    line_right = slice_x(9) + 6.5
+    line_right = slice_x(12) + 6.5
     drawing.rect("nwell", box(ORIGIN + 0.3, SOURCE_TOP - 8.58 - 0.18, line_right, VDD_RAIL[1] + 0.08))
     tap(drawing, "ntap", box(ORIGIN + 0.5, VDD_RAIL[0] + 0.075, line_right - 0.5, VDD_RAIL[1] - 0.075))
     tap(drawing, "ptap", box(5.0, MID_RAIL[0] + 0.075, RIGHT - 1.0, MID_RAIL[1] - 0.075))
@@ -443,8 +534,8 @@ def draw():
 
     # ---- Bias and trim lines ---------------------------------------------------
 
-    drawing.rect("met3", box(0.0, VBPD_Y - 0.2, slice_x(8) + 3.4, VBPD_Y + 0.2))
-    drawing.rect("met3", box(0.0, VBND_Y - 0.2, slice_x(8) + 2.6, VBND_Y + 0.2))
+    drawing.rect("met3", box(0.0, VBPD_Y - 0.2, slice_x(12) + 4.2, VBPD_Y + 0.2))
+    drawing.rect("met3", box(0.0, VBND_Y - 0.2, slice_x(12) + 4.2, VBND_Y + 0.2))
     for name, y in TRIM_Y.items():
         drawing.rect("met3", box(0.0, y - 0.15, slice_x(7) + 3.0, y + 0.15))
         pin(drawing, "met3", box(0.0, y - 0.15, 0.9, y + 0.15), name)

@@ -17,7 +17,7 @@ the start symbol and decodes the bytes.
 
 ```
   vdd ── prolux_bias ──┬── vbp, vbn ─────────────────> tia, stage 2, limiter
-                       └── vbpd, vbnd (V_sw/R) ──────> delay line, stage 2 offset
+                       └── R on vsw, vswn ───> reference in the delay line ── vbpd ──> stage 2 offset
 
   pd ─> prolux_tia ─tia_out─||Cc─ prolux_stage2 ─s2_out─> prolux_limiter ─rx_pulse─┬──────────────> D   Q ─> rx_data
    (photodiode)                   (I_off from s2_in)                                │                  DFF
@@ -27,9 +27,13 @@ the start symbol and decodes the bytes.
   rx_clk, rx_data, rst_n ─> prolux_decoder ─> frame_start, byte_data[7:0], byte_valid, frame_end, code_error
 ```
 
-The delay reference makes I_p = V_sw / R and I_n = (VDD - V_sw) / R from a
-replica of one line stage, so that each of the eight stages takes R C and the
-trim selects binary-weighted MIM units. Stage 2 draws a small offset current
+The delay line has four timing stages, each followed by a sense stage that
+trips when the timing ramp crosses V_sw and gives the next timing stage a fast
+edge. Its reference makes I_p = V_sw / R and I_n = (VDD - V_sw) / R from a
+replica of the sense stage, so that each timing stage takes R C, and the trim
+selects binary-weighted MIM units. The replica, the diodes and the followers
+are drawn in the line beside its source units, and the three resistors sit in
+prolux_bias. Stage 2 draws a small offset current
 from its input, a weighted sum of a V_sw / R copy and a constant-gm copy,
 which holds rx_pulse low in the dark.
 
