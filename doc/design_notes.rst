@@ -704,8 +704,9 @@ sense stages take 12 to 40 ns, longer with fast transistors.
 The passives alone spread code 0 by 1.8 to 1, more than the trim's 1.7 to 1
 of the first try with 26 fF units and eight base units. The units are now
 4 x 4 um (34 fF) and the base was cut to five, because the drawn line's
-wiring adds about 11 fF to each timing node (8.8 fF of it to vss, from the
-extracted netlist) and lifted code 0 by 170 ns at tt. On the extracted line
+wiring adds about 11 fF to each timing node (8.8 fF of it to vss, in the
+extracted netlist of a first draw with seven base units), which lifted code 0
+from 698.9 to 869.2 ns at tt. On the extracted line
 the trim spans 671 to 1309 ns at tt, and the chosen code runs from 1 (high
 passives) to 7 (low passives). The table below gives t_d after trim at each
 corner and crossing (``signoff sim`` of delay_line on the copy of the
@@ -722,3 +723,25 @@ ff_hot_lv        7       1037.7     361.3
 ss_passive_low   7       921.9      322.2
 ff_passive_high  1       1080.5     317.8
 ===============  ======  =========  ===========
+
+1.45 Corner crossings with the revised line
+-------------------------------------------
+
+The four crossings of entry 1.40 were run again on the revised line, with the
+reference's replica, diodes and followers drawn in it (``signoff sim`` of each
+bench on the uncommitted copy of the configuration with the crossing corners
+added, TIA, stage 2 and delay line extracted). Every row of these benches is
+met at every crossing. The worst figure of each bench is given below.
+
+===============  =========  ===========  ==========  ========  ===================  =============
+Crossing         TIA PM     Stage 2 PM   Start-up    Offset    Delay line t_d,      Sampling
+                 (deg)      (deg)        (us)        (mV)      margin (ns)          margin (ns)
+===============  =========  ===========  ==========  ========  ===================  =============
+ss_cold_hv       72.38      113.73       12.05       11.32     1033.7, 365.5        381.3
+ff_hot_lv        71.95      100.01       11.76       2.23      1037.9, 361.1        434.6
+ss_passive_low   69.20      93.65        11.22       9.45      921.7, 322.1         375.4
+ff_passive_high  75.63      95.46        11.69       2.53      1080.9, 317.2        234.8
+===============  =========  ===========  ==========  ========  ===================  =============
+
+The offset margin above six noise estimates is smallest at the two fast
+crossings, 0.53 mV at ff_hot_lv and 0.78 mV at ff_passive_high.

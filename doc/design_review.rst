@@ -187,12 +187,17 @@ unless another configuration is named.
        ss_cold and the trim code sat at 0 or 7 at the slow and fast
        corners.
      - major
-     - A replica of one line stage at the line's currents, with two
-       matched followers and res_high_po, makes I_p = V_sw / R and
-       I_n = (VDD - V_sw) / R, so each stage takes R C.
+     - A replica of the line's sense stage at the line's currents, with
+       two matched followers and res_high_po, makes I_p = V_sw / R and
+       I_n = (VDD - V_sw) / R, so each timing stage takes R C. A sense
+       stage after each timing stage gives the next one a fast edge,
+       because a switching pair driven by the slow ramp itself made the
+       line about 17 % slower with fast transistors than with slow ones
+       (design notes, entries 1.41 and 1.44).
      - delay_td (t_d of the delay_line bench within 0.80 to 1.20 us at
        every corner); delay_margin_drawn of ``signoff/prolux_delay.toml``
-       on the extracted line; sampling at every corner.
+       on the extracted line; sampling at every corner; the crossings run
+       of the design notes, entry 1.45.
    * - 12
      - The line bias nets settled in 36 to 48 us after a supply ramp,
        driven through stacks of nine long devices.
