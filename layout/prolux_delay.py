@@ -287,6 +287,19 @@ def follower(drawing, x):
     return device
 
 
+def leg(drawing, x, line_y):
+    """vbpd unit over a follower, both drains on one met1 riser to a bias line."""
+    upper = unit(drawing, x)
+    device = follower(drawing, x)
+    riser = x + 4.0
+    drawing.rect("met2", box(upper.drain.left, upper.drain.bottom, riser + 0.13, upper.drain.top))
+    via1(drawing, riser, upper.drain.center().y)
+    drawing.rect("met1", box(device.drain.left, -1.66, riser + 0.15, -1.34))
+    vertical(drawing, "met1", riser, min(line_y - 0.2, -1.66), max(line_y + 0.2, upper.drain.center().y + 0.16), 0.3)
+    via(drawing, box(riser - 0.2, line_y - 0.2, riser + 0.2, line_y + 0.2), "met1", "met3")
+    return device
+
+
 def reference(drawing):
     """Replica stage, vbpd diode, followers, xmup and xmnd beside the line's units."""
     replica, diode, mirror = slice_x(10), slice_x(11), slice_x(12)
@@ -294,15 +307,8 @@ def reference(drawing):
     # replica stage: vsw in, amp out
     stage(drawing, 10, chained=False)
 
-    # vbpd diode and its follower; the riser takes both drains to the vbpd line
-    upper = unit(drawing, diode)
-    first = follower(drawing, diode)
-    riser = diode + 4.0
-    drawing.rect("met2", box(upper.drain.left, upper.drain.bottom, riser + 0.13, upper.drain.top))
-    via1(drawing, riser, upper.drain.center().y)
-    drawing.rect("met1", box(first.drain.left, -1.66, riser + 0.15, -1.34))
-    vertical(drawing, "met1", riser, -1.66, VBPD_Y + 0.2, 0.3)
-    via(drawing, box(riser - 0.2, VBPD_Y - 0.2, riser + 0.2, VBPD_Y + 0.2), "met1", "met3")
+    # vbpd diode and its follower
+    first = leg(drawing, diode, VBPD_Y)
 
     # vsw from the follower's source to the replica's input
     source_x = first.source.center().x
@@ -319,15 +325,8 @@ def reference(drawing):
     tie = tap(drawing, "ptap", box(diode + 4.4, -2.9, diode + 4.9, -1.4))
     drawing.rect("met1", box(lower.source.left, lower.source.top - 0.1, tie.right, tie.bottom + 0.1))
 
-    # xmup and the second follower; the riser takes both drains to the vbnd line
-    upper = unit(drawing, mirror)
-    second = follower(drawing, mirror)
-    riser = mirror + 4.0
-    drawing.rect("met2", box(upper.drain.left, upper.drain.bottom, riser + 0.13, upper.drain.top))
-    via1(drawing, riser, upper.drain.center().y)
-    drawing.rect("met1", box(second.drain.left, -1.66, riser + 0.15, -1.34))
-    vertical(drawing, "met1", riser, VBND_Y - 0.2, upper.drain.center().y + 0.16, 0.3)
-    via(drawing, box(riser - 0.2, VBND_Y - 0.2, riser + 0.2, VBND_Y + 0.2), "met1", "met3")
+    # xmup and the second follower
+    second = leg(drawing, mirror, VBND_Y)
     tie = tap(drawing, "ptap", box(mirror + 4.4, -2.9, mirror + 4.9, -1.4))
     drawing.rect("met1", box(tie.left, MID_RAIL[0] + 0.3, tie.right, tie.bottom + 0.1))
 
