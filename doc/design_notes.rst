@@ -745,3 +745,30 @@ ff_passive_high  75.63      95.46        11.69       2.53      1080.9, 317.2    
 
 The offset margin above six noise estimates is smallest at the two fast
 crossings, 0.53 mV at ff_hot_lv and 0.78 mV at ff_passive_high.
+
+1.46 Sense node names and the reference in the benches
+------------------------------------------------------
+
+The first netlist of the revised line named the sense stages' outputs s2 to
+s5, the names of the sampling flip-flop's slave latch nodes in the same
+subcircuit. The line and the latch were joined, and the launch stayed high
+from the first step of the trim deck (``signoff sim`` of delay_line at tt,
+schematic). The sense outputs are now g2 to g5.
+
+With the reference's diode moved into the line, the benches that have the
+bias but no line (tia_loop, stage2_loop, dark, offset_sweep) first carried a
+whole idle line for vbpd, which made dark take 142 s at tt against 59 s. They
+now take the reference alone from its schematic (prolux_delayref), and dark
+takes 78 s.
+
+1.47 Drawn line with 4 x 4 um units
+-----------------------------------
+
+The first draw of the revised line kept the 5.0 um row pitch of the 3.4 um
+units. KLayout and Magic then reported the bottom plates 1.2 um rule and the
+1.34 um rule from capm to other met3 between rows, and between the top row
+and the trim lines. The rows are now 5.6 um apart and the trim lines sit
+1.6 um above the top row. A narrow nwell sliver at the left end of the line's
+well (from the rail tap's own well) and two via pads that missed or crowded
+their drain strips in the new inverters were fixed on the same runs
+(``signoff run signoff/prolux_delay.toml --only drc,lvs``).
