@@ -143,6 +143,26 @@ def spine_tap(drawing, spine, y1, y2):
 # Delay stages
 # =============================================================================
 
+def unit(drawing, x):
+    """A vbpd unit as drawn in the line, source on the rail and gate on vbpd."""
+    device = turned(drawing, lambda d: mosfet(d, "pfet_01v8_lvt", 2, 8, 1, 0, 0), 270, x + 0.545, SOURCE_TOP)
+    drawing.rect("met1", box(device.source.left, device.source.top - 0.1, device.source.right, VDD_RAIL[0] + 0.3))
+    gate_x = device.gate.center().x
+    via(drawing, box(gate_x - 0.2, VBPD_Y - 0.2, gate_x + 0.2, VBPD_Y + 0.2), "met1", "met3")
+    return device
+
+
+def sink(drawing, x):
+    """A vbnd unit as drawn in the line, source on the rail, gate on vbnd, tied beside."""
+    device = turned(drawing, lambda d: mosfet(d, "nfet_01v8", 1, 16, 1, 0, 0), 90, x + 3.65, SINK_TOP - 16.58)
+    drawing.rect("met1", box(device.source.left, MID_RAIL[0] + 0.3, device.source.right, device.source.bottom + 0.1))
+    gate_x = device.gate.center().x
+    via(drawing, box(gate_x - 0.2, VBND_Y - 0.2, gate_x + 0.2, VBND_Y + 0.2), "met1", "met3")
+    tie = tap(drawing, "ptap", box(x + 4.4, -2.9, x + 4.9, -1.4))
+    drawing.rect("met1", box(device.source.left, device.source.top - 0.1, tie.right, tie.bottom + 0.1))
+    return device
+
+
 def stage(drawing, number, chained=True):
     """vbpd unit, switching pair, vbnd unit and output spine of one stage.
 
@@ -151,10 +171,7 @@ def stage(drawing, number, chained=True):
     width = TIMING_SWITCH if number in UNITS else SENSE_SWITCH
 
     # vbpd unit, drain at the bottom
-    upper = turned(drawing, lambda d: mosfet(d, "pfet_01v8_lvt", 2, 8, 1, 0, 0), 270, x + 0.545, SOURCE_TOP)
-    drawing.rect("met1", box(upper.source.left, upper.source.top - 0.1, upper.source.right, VDD_RAIL[0] + 0.3))
-    gate_x = upper.gate.center().x
-    via(drawing, box(gate_x - 0.2, VBPD_Y - 0.2, gate_x + 0.2, VBPD_Y + 0.2), "met1", "met3")
+    upper = unit(drawing, x)
 
     # own well, tied to the vbpd unit's drain
     drawing.rect("nwell", box(x + 0.07, -0.18, x + 3.91, 2.18))
@@ -184,18 +201,10 @@ def stage(drawing, number, chained=True):
     via1(drawing, output_x, DRAIN_Y)
     drawing.rect("met2", box(output_x - 0.13, DRAIN_Y - 0.16, x + 5.7, DRAIN_Y + 0.16))
 
-    # vbnd unit, drain at the top
-    lower = turned(drawing, lambda d: mosfet(d, "nfet_01v8", 1, 16, 1, 0, 0), 90, x + 3.65, SINK_TOP - 16.58)
+    # vbnd unit, drain at the top, tied beside the switching NMOS
+    lower = sink(drawing, x)
     drawing.rect("met1", box(switch_n.source.left, lower.drain.center().y,
                              switch_n.source.right, switch_n.source.bottom + 0.1))
-    drawing.rect("met1", box(lower.source.left, MID_RAIL[0] + 0.3, lower.source.right, lower.source.bottom + 0.1))
-    gate_x = lower.gate.center().x
-    via(drawing, box(gate_x - 0.2, VBND_Y - 0.2, gate_x + 0.2, VBND_Y + 0.2), "met1", "met3")
-
-    # substrate tie beside the switching NMOS, on the vbnd unit's source
-    substrate_tie = tap(drawing, "ptap", box(x + 4.4, -2.9, x + 4.9, -1.4))
-    drawing.rect("met1", box(lower.source.left, lower.source.top - 0.1,
-                             substrate_tie.right, substrate_tie.bottom + 0.1))
 
     # output spine up the stage's MIM column
     rows = len(UNITS.get(number, []))
@@ -267,15 +276,6 @@ def clock_buffer(drawing):
 # Current reference
 # =============================================================================
 
-def unit(drawing, x):
-    """A vbpd unit as drawn in the line, source on the rail and gate on vbpd."""
-    device = turned(drawing, lambda d: mosfet(d, "pfet_01v8_lvt", 2, 8, 1, 0, 0), 270, x + 0.545, SOURCE_TOP)
-    drawing.rect("met1", box(device.source.left, device.source.top - 0.1, device.source.right, VDD_RAIL[0] + 0.3))
-    gate_x = device.gate.center().x
-    via(drawing, box(gate_x - 0.2, VBPD_Y - 0.2, gate_x + 0.2, VBPD_Y + 0.2), "met1", "met3")
-    return device
-
-
 def follower(drawing, x):
     """lvt NMOS follower in a slice's switch row, gate contact above it."""
     device = single(drawing, "nfet_01v8_lvt", 2, 2, x + 1.0, NMOS_TOP - 2)
@@ -317,13 +317,8 @@ def reference(drawing):
     drawing.rect("met2", box(replica + 4.05 - 0.13, HOP[0], source_x + 0.13, HOP[1]))
     pin(drawing, "met2", box(diode - 1.0, HOP[0], diode - 0.5, HOP[1]), "vsw")
 
-    # xmnd, a vbnd unit, with its tie as in the line
-    lower = turned(drawing, lambda d: mosfet(d, "nfet_01v8", 1, 16, 1, 0, 0), 90, diode + 3.65, SINK_TOP - 16.58)
-    drawing.rect("met1", box(lower.source.left, MID_RAIL[0] + 0.3, lower.source.right, lower.source.bottom + 0.1))
-    gate_x = lower.gate.center().x
-    via(drawing, box(gate_x - 0.2, VBND_Y - 0.2, gate_x + 0.2, VBND_Y + 0.2), "met1", "met3")
-    tie = tap(drawing, "ptap", box(diode + 4.4, -2.9, diode + 4.9, -1.4))
-    drawing.rect("met1", box(lower.source.left, lower.source.top - 0.1, tie.right, tie.bottom + 0.1))
+    # xmnd, a vbnd unit
+    lower = sink(drawing, diode)
 
     # xmup and the second follower
     second = leg(drawing, mirror, VBND_Y)
