@@ -66,7 +66,7 @@ xmkp vbpd  kick  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 * The matched devices of the reference sit in prolux_delay beside the line's
 * source units. Its followers hold vsw and vswn at V_sw, so xrp1 to xrp4 set
 * I_p = V_sw / R, and xru1 to xru4 carry (VDD - V_sw) / R into vswn.
-xrp1    vsw      rp1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4, R of 2.5 MOhm sets an 84 ns trim step at tt
+xrp1    vsw      rp1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4, R of 2.5 MOhm sets a trim step of about 90 ns at tt
 xrp2    rp1      rp2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 xrp3    rp2      rp3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 xrp4    rp3      vss      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
