@@ -121,7 +121,7 @@ extracted layout, with the blocks around it as schematics.
 
 Each table below was generated from the report of the run named above it. The status column gives, as signoff reports it, whether a figure comes from the schematic or from an extracted layout. Where it says only met or missed, the figure comes from the drawn block's extracted netlist.
 
-`signoff run signoff/prolux.toml (.ci/run, clean clone of 8eb27ed)`
+`signoff run signoff/prolux.toml (.ci/run, clean clone of b56df26)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -149,19 +149,19 @@ Each table below was generated from the report of the run named above it. The st
 | rx_clk edges after three 0.30 us pulses | at least 3 | 3 | edges | tt one_width=1.4e-06 zero_width=6e-07 | 3 | 3 | met on the schematic |
 | deliberate slicing offset less six rms noise estimates, nominal run | at least 0 | 1.3691 | mV | ff_hot | 1.3691 | 8.8359 | met on the schematic |
 
-`signoff run signoff/prolux_tia.toml (.ci/run, clean clone of 8eb27ed)`
+`signoff run signoff/prolux_tia.toml (.ci/run, clean clone of b56df26)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent | at least 45 | 77.52 | deg | ss_cold iph=2.9e-06 | 77.52 | 82.13 | met |
 
-`signoff run signoff/prolux_stage2.toml (.ci/run, clean clone of 8eb27ed)`
+`signoff run signoff/prolux_stage2.toml (.ci/run, clean clone of b56df26)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | resistively fed-back loop of the drawn second stage | at least 45 | 93.1 | deg | ss_cold | 93.1 | 96.7 | met |
 
-`signoff run signoff/prolux_delay.toml (.ci/run, clean clone of 8eb27ed)`
+`signoff run signoff/prolux_delay.toml (.ci/run, clean clone of b56df26)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
