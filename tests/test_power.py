@@ -129,3 +129,32 @@ def test_strobe_that_never_falls_fails():
 def test_missing_byte_line_fails():
     with pytest.raises(ValueError):
         strobed_bytes([0.0, 1e-6], [0, 0], [[0.0, 0.0]] * 7, 0.9)
+
+
+# ---- Supply meters -----------------------------------------------------------------
+
+TOP = """.subckt prolux_rx vdd vss pd rx_pulse
+xbias   vdd vss vbp vbn prolux_bias
+xtia    pd pd tia_out vdd vss vbp vbn prolux_tia
+cw_vbp  vbp vss 5f
+.ends prolux_rx
+"""
+
+
+def test_each_block_gets_its_own_supply_meter():
+    from prolux.benches.power import metered
+    text = metered(TOP, blocks=("bias", "tia"))
+    assert "vmeter_bias vdd vdd_bias dc 0" in text
+    assert "xtia pd pd tia_out vdd_tia vss vbp vbn prolux_tia" in text
+    assert "xbias vdd_bias vss vbp vbn prolux_bias" in text
+    assert "cw_vbp  vbp vss 5f" in text
+
+
+def test_meter_needs_every_block():
+    from prolux.benches.power import metered
+    from prolux.spice import SimulationError
+    with pytest.raises(SimulationError):
+        metered(TOP, blocks=("bias", "tia", "delay"))
+    with pytest.raises(SimulationError):
+        metered(TOP.replace("xtia    pd pd tia_out vdd", "xtia    pd vdd tia_out vdd"),
+                blocks=("bias", "tia"))

@@ -22,15 +22,47 @@ LOGIC_OUTPUTS = (["frame_start"] + [f"byte{k}" for k in range(8)]
 
 # ---- Receiver ------------------------------------------------------------------
 
+BLOCKS = ("bias", "tia", "stage2", "limit", "delay")
+
+
+def metered(text, blocks=BLOCKS):
+    """A top level's text with a 0 V source in each block's supply pin."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in {f"x{block}" for block in blocks}:
+            block = fields[0][1:].lower()
+            if fields.count("vdd") != 1:
+                raise spice.SimulationError(f"instance {fields[0]} has no single vdd pin")
+            lines.append(f"vmeter_{block} vdd vdd_{block} dc 0")
+            line = " ".join(f"vdd_{block}" if field == "vdd" else field for field in fields)
+            found.add(block)
+        lines.append(line)
+    if found != set(blocks):
+        raise spice.SimulationError(f"blocks {sorted(set(blocks) - found)} not found in the top level")
+    return "\n".join(lines) + "\n"
+
+
+def metered_top(folder):
+    path = folder / "prolux_rx_metered.spice"
+    path.write_text(metered((spice.ROOT / "spice" / "prolux_rx.spice").read_text()))
+    return path
+
+
 def receiver_run(corner, code, ipeak, pedestal):
     frame = linecode.frame_bits()
     bits, first = receiver.stream(frame)
+    meters = " ".join(f"i(v.xrx.vmeter_{block})" for block in BLOCKS)
     deck, starts, stop = receiver.deck(
         "power bench, receiver", corner, bits, ipeak, pedestal, code,
-        control="wrdata receiver.txt v(rx_clk) v(rx_data) i(vdd)")
+        control=f"wrdata receiver.txt v(rx_clk) v(rx_data) i(vdd) {meters}",
+        extra=f".save {meters}", top=metered_top(corner["dir"]))
     spice.run(deck, corner["dir"], "receiver")
-    time, (clock, data, current) = spice.read_table(corner["dir"] / "receiver.txt", 3)
-    return time, clock, data, current, starts[first], stop
+    time, columns = spice.read_table(corner["dir"] / "receiver.txt", 3 + len(BLOCKS))
+    clock, data, current = columns[:3]
+    blocks = dict(zip(BLOCKS, columns[3:]))
+    return time, clock, data, current, blocks, starts[first], stop
 
 
 # ---- Logic as kit cells ----------------------------------------------------------
@@ -114,8 +146,17 @@ def main():
 
     code, _ = trim.search(header, corner["netlist"], folder)
 
-    time, clock, data, current, start, stop = receiver_run(corner, code, ipeak, pedestal)
+    time, clock, data, current, blocks, start, stop = receiver_run(corner, code, ipeak, pedestal)
     analog = power.average_power(time, current, vdd, start, stop)
+
+    # The meters carry the supply into each block, so their sum must give the
+    # supply's own figure; the wire loads between blocks draw nothing from vdd.
+    shares = {block: vdd * power.time_average(time, blocks[block], start, stop)
+              for block in BLOCKS}
+    if abs(sum(shares.values()) - analog) > 0.01 * analog:
+        raise spice.SimulationError(
+            f"block powers add to {sum(shares.values()) * 1e6:.3f} uW, "
+            f"the supply gives {analog * 1e6:.3f} uW")
     clock_rising, _ = waveform.crossings(time, clock, level)
     clock_edges = sum(1 for when in clock_rising if start <= when <= stop)
     if clock_edges == 0:
@@ -146,6 +187,8 @@ def main():
     print(f"logic_bytes = {len(found)}")
     print("logic decoded: " + " ".join(f"0x{byte:02X}" for byte in found))
     print(f"window_us = {(stop - start) * 1e6:.3f}")
+    for block in BLOCKS:
+        print(f"{block}_uw = {shares[block] * 1e6:.3f}")
     print(f"analog_uw = {analog * 1e6:.3f}")
     print(f"logic_uw = {digital * 1e6:.3f}")
     print(f"active_uw = {(analog + digital) * 1e6:.3f}")
