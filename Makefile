@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC   := build/logic
 LAYOUT  := build/layout
 
-.PHONY: all frame offset-band test check synth layout layout-png clean
+.PHONY: all frame offset-band curves datasheet test check synth layout layout-png clean
 
 all: synth
 
@@ -23,6 +23,20 @@ frame:
 # edges of the band at each corner.
 offset-band:
 	signoff sim benches/offset_band.toml offset_sweep --corner $(or $(CORNER),tt) $(SWEEP)
+
+# ---- Datasheet ------------------------------------------------------------------
+
+# t_d over temperature and supply, and received widths over light, on the
+# extracted core. The TIA loop curve comes from the last make check.
+curves: layout
+	signoff sim benches/curves.toml delay_line -j 2 --out build/signoff/curves_td
+	signoff sim benches/curves.toml sampling -j 2 --out build/signoff/curves_widths
+	$(PYTHON) -m prolux.curves build/signoff/curves_td build/signoff/curves_widths \
+	  build/signoff/prolux_tia doc
+
+# Tables of the datasheet from the last make check
+datasheet:
+	$(PYTHON) -m prolux.datasheet doc/datasheet.rst build/signoff
 
 # ---- Logic ----------------------------------------------------------------------
 
