@@ -7,8 +7,9 @@ LAYPY   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC   := build/logic
 LAYOUT  := build/layout
+FLOW    := build/flow
 
-.PHONY: all frame offset-band test check synth layout layout-png clean
+.PHONY: all frame offset-band test check synth flow layout layout-png clean
 
 all: synth
 
@@ -34,6 +35,10 @@ $(LOGIC)/prolux_decoder.spice: rtl/prolux_decoder.sv synth/prolux_decoder.tcl pr
 	$(PYTHON) -m prolux.cells2spice $(LOGIC)/prolux_decoder.json \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	  prolux_decoder $@
+
+# The decoder through the stock OpenROAD flow, as the logic_flow bench runs it
+flow:
+	$(PYTHON) -m prolux.benches.logic_flow $(FLOW)
 
 # ---- Layout ---------------------------------------------------------------------
 

@@ -772,3 +772,28 @@ and the trim lines. The rows are now 5.6 um apart and the trim lines sit
 well (from the rail tap's own well) and two via pads that missed or crowded
 their drain strips in the new inverters were fixed on the same runs
 (``signoff run signoff/prolux_delay.toml --only drc,lvs``).
+
+1.48 Stock flow dropped the clock waveform after global route
+-------------------------------------------------------------
+
+The first run of the decoder through the stock flow timed its final report
+with rx_clk falling at 1562.5 ns, half of the bit period, instead of 800 ns
+(6_finish.rpt of the stock flow's ``make finish``, routed layout). The
+flow's write_ref_sdc.tcl, sourced at the end of global route, recreates the
+clock from its period alone to write updated_clks.sdc, and 5_1_grt.sdc and
+every later SDC kept that clock. The timing repairs after the tree and in
+global route ran before it and were not affected. A post global route hook
+(flow/prolux_decoder/post_grt.tcl) now reads the constraints again, so the
+final SDC carries the real waveform. The sign-off timing of the logic_flow
+bench reads the committed constraint.sdc itself, never the flow's copy.
+
+1.49 Reset port left out of check_setup
+---------------------------------------
+
+The first sign-off timing session of the routed decoder printed "There is 1
+input port missing set_input_delay" for rst_n (openroad on the routed layout
+at the slow corner). The reset was bounded by set_max_delay alone, which
+OpenSTA times without an input delay but still reports as unconstrained. The
+port now has a zero input delay against rx_clk. It changes no slack, because
+the max delay replaces the clock relation, and the bench fails on any line
+that check_setup prints.
