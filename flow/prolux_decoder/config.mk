@@ -14,6 +14,10 @@ export VERILOG_FILES      = $(PROLUX_ROOT)/rtl/prolux_decoder.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROLUX_ROOT)/flow/prolux_decoder/constraint.sdc
 
+# FSM recoding stays off as in synth/prolux_decoder.tcl. One-hot recoding
+# puts the state's reset value in a set flip-flop behind a clock inverter.
+export SYNTH_ARGS = -nofsm
+
 # The clock period is 3.125 us, far beyond any path, so abc maps for area.
 export ABC_AREA               = 1
 export ABC_CLOCK_PERIOD_IN_PS = 3125000
