@@ -153,6 +153,27 @@ def test_flow_without_its_home_fails(monkeypatch, tmp_path):
         logic_flow.make(tmp_path / "orfs", ["finish"], tmp_path / "flow.log", 10)
 
 
+def fake_flow(monkeypatch, tmp_path, recipe):
+    (tmp_path / "Makefile").write_text(f"finish:\n\t{recipe}\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+
+def test_failed_flow_step_fails(monkeypatch, tmp_path):
+    from prolux import spice
+    from prolux.benches import logic_flow
+    fake_flow(monkeypatch, tmp_path, "exit 3")
+    with pytest.raises(spice.SimulationError, match="exited"):
+        logic_flow.make(tmp_path / "orfs", ["finish"], tmp_path / "flow.log", 10)
+
+
+def test_flow_time_out_fails(monkeypatch, tmp_path):
+    from prolux import spice
+    from prolux.benches import logic_flow
+    fake_flow(monkeypatch, tmp_path, "sleep 20")
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        logic_flow.make(tmp_path / "orfs", ["finish"], tmp_path / "flow.log", 1)
+
+
 def test_report_error_stops_the_bench():
     from prolux import spice
 

@@ -4,6 +4,7 @@
 
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -30,16 +31,21 @@ def make(work, arguments, log, timeout, cores=CORES):
     environment = dict(os.environ, TMPDIR="/tmp")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={cores}"] + arguments
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise spice.SimulationError(f"{' '.join(arguments)} timed out after "
-                                    f"{timeout} s, see {log}") from None
-    if result.returncode != 0:
+    # make runs in a session of its own, so that a time-out ends the tools it
+    # started as well as make itself.
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT,
+                                   env=environment, start_new_session=True)
+        try:
+            returncode = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise spice.SimulationError(f"{' '.join(arguments)} timed out after "
+                                        f"{timeout} s, see {log}") from None
+    if returncode != 0:
         raise spice.SimulationError(f"{' '.join(arguments)} exited "
-                                    f"{result.returncode}, see {log}")
+                                    f"{returncode}, see {log}")
     return Path(log).read_text()
 
 
