@@ -174,6 +174,35 @@ def trim_table(folder, corners):
     return rows
 
 
+# ---- Power ---------------------------------------------------------------------
+
+POWER_SHARES = (
+    ("bias", "prolux_bias: constant-gm core and delay reference resistors"),
+    ("tia", "prolux_tia, photocurrent included"),
+    ("stage2", "prolux_stage2 with its offset current"),
+    ("limit", "prolux_limiter"),
+    ("delay", "prolux_delay: reference, line, flip-flops and rx_clk load"),
+    ("logic", "prolux_decoder as kit cells"),
+)
+
+
+def power_table(log_text):
+    """Rows of block, power in uW and share of the total."""
+    figures = spice.figures(log_text)
+    missing = [f"{name}_uw" for name, _ in POWER_SHARES + (("active", ""),)
+               if f"{name}_uw" not in figures]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} missing from the power log")
+    total = figures["active_uw"]
+    parts = sum(figures[f"{name}_uw"] for name, _ in POWER_SHARES)
+    if abs(parts - total) > 0.01 * total:
+        raise ValueError(f"shares add to {parts:.3f} uW, the total is {total:.3f} uW")
+    rows = [[label, f"{figures[f'{name}_uw']:.2f}", f"{100 * figures[f'{name}_uw'] / total:.0f} %"]
+            for name, label in POWER_SHARES]
+    rows.append(["total", f"{total:.2f}", "100 %"])
+    return rows
+
+
 # ---- Output --------------------------------------------------------------------
 
 def list_table(header, rows, widths=None):
@@ -224,6 +253,12 @@ def main(argv):
     text = splice(text, "trim", list_table(
         ["Code"] + [f"t_d at {corner} process (ns)" for corner in corners],
         trim_table(build / "prolux" / "spec" / "delay_line", corners)))
+
+    logs = sorted((build / "prolux" / "spec" / "power").glob("tt_*/command.log"))
+    if len(logs) != 1:
+        raise ValueError(f"expected one power log at tt, found {len(logs)}")
+    text = splice(text, "power", list_table(["Consumer", "Power (uW)", "Share"],
+                                            power_table(logs[0].read_text())))
     sheet.write_text(text)
 
 

@@ -100,3 +100,27 @@ def test_splice_needs_one_pair_of_markers():
 def test_list_table_rejects_a_short_row():
     with pytest.raises(ValueError):
         datasheet.list_table(["a", "b"], [["1"]])
+
+
+POWER_LOG = """bias_uw = 1.381
+tia_uw = 4.373
+stage2_uw = 2.023
+limit_uw = 1.357
+delay_uw = 2.993
+analog_uw = 12.126
+logic_uw = 0.309
+active_uw = 12.435
+"""
+
+
+def test_power_table_adds_up():
+    rows = datasheet.power_table(POWER_LOG)
+    assert rows[1] == ["prolux_tia, photocurrent included", "4.37", "35 %"]
+    assert rows[-1] == ["total", "12.44", "100 %"]
+
+
+def test_power_table_fails_on_a_missing_or_wrong_share():
+    with pytest.raises(ValueError):
+        datasheet.power_table(POWER_LOG.replace("tia_uw = 4.373\n", ""))
+    with pytest.raises(ValueError):
+        datasheet.power_table(POWER_LOG.replace("tia_uw = 4.373", "tia_uw = 8.746"))
