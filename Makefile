@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC   := build/logic
 LAYOUT  := build/layout
 
-.PHONY: all frame offset-band test check synth layout layout-png clean
+.PHONY: all frame offset-band test check synth logic layout layout-png clean
 
 all: synth
 
@@ -34,6 +34,11 @@ $(LOGIC)/prolux_decoder.spice: rtl/prolux_decoder.sv synth/prolux_decoder.tcl pr
 	$(PYTHON) -m prolux.cells2spice $(LOGIC)/prolux_decoder.json \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	  prolux_decoder $@
+
+# Self-checking bench on the receiver model and the reset test, RTL and
+# kit-cell netlist, as the logic_bench row runs them
+logic:
+	$(PYTHON) -m prolux.benches.logic_bench $(LOGIC)/bench
 
 # ---- Layout ---------------------------------------------------------------------
 

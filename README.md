@@ -105,6 +105,9 @@ prints. `make synth` writes the decoder as kit cells into build/logic, and
 `make layout` draws the TIA, stage 2 and the delay line into build/layout
 with the Python that carries the klayout module (`$PYTHON_EXE`). Magic,
 Netgen and KLayout must be installed for the drawn blocks' sign-off.
+`make logic` runs the decoder's self-checking testbench on the receiver
+model and its reset test, on the RTL and on the kit-cell netlist, in
+build/logic/bench.
 `make offset-band CORNER=tt` sweeps the received widths against the slicing
 offset, which is how the offset generator's weights are chosen.
 
