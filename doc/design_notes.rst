@@ -772,3 +772,26 @@ and the trim lines. The rows are now 5.6 um apart and the trim lines sit
 well (from the rail tap's own well) and two via pads that missed or crowded
 their drain strips in the new inverters were fixed on the same runs
 (``signoff run signoff/prolux_delay.toml --only drc,lvs``).
+
+1.50 Known strobes reported unknown by Icarus
+---------------------------------------------
+
+The first run of the logic testbench (Icarus 13, decoder RTL, with a simple
+behavioural stand-in for the receiver model) failed 142 checks for an
+unknown decoder strobe, while all four strobes printed as 0. Icarus 13
+returns 1 from ``$isunknown`` of a concatenation even when every bit is
+known (a concatenation of four zero bits gave 1, a declared vector of the
+same bits gave 0). The testbench now gathers the strobes in a vector before
+it tests them.
+
+1.51 Reset test clocked at time zero
+------------------------------------
+
+The first reset test found only 8 of the 12 decoder outputs unknown before
+reset (reset testbench on the RTL in Icarus). The testbench set rx_clk to 0
+in an initial block, which is a falling edge from x at time zero, so the
+decoder was clocked once and its four strobes cleared before any reset. A
+strobe missing from the reset branch would then have passed. rx_clk and
+rst_n now take declaration values, which raise no event, and the test fails
+when no output is unknown before reset. The RTL and the kit-cell netlist
+now start with all 12 outputs unknown.

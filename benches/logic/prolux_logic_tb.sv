@@ -16,6 +16,7 @@ module prolux_logic_tb;
     localparam int     PRINTED_MAX   = 200;
     localparam [2:0]   TRIM          = 3'd3;
     localparam [4:0]   SYMBOL_BAD    = 5'b11001;
+    localparam [4:0]   SYMBOL_T      = 5'b01101;
 
     // ---- Receiver and decoder ------------------------------------------------
 
@@ -216,6 +217,13 @@ module prolux_logic_tb;
         send_frame();
         light.send_idle(4);
         expect_counts("frame after the invalid symbol", 1, 9, 1, 0);
+
+        // T with no R after it
+        random_bytes(seed, 3);
+        send_head(3);
+        light.send_symbol(SYMBOL_T);
+        light.send_idle(4);
+        expect_counts("T without R", 1, 3, 0, 1);
 
         // T R lost, the light goes idle. The idle symbol in the data is the
         // only code error.
