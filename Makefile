@@ -9,7 +9,7 @@ LOGIC   := build/logic
 LAYOUT  := build/layout
 FLOW    := build/flow
 
-.PHONY: all frame offset-band curves datasheet test check synth flow layout layout-png clean
+.PHONY: all frame offset-band curves datasheet test check synth logic flow layout layout-png clean
 
 all: synth
 
@@ -49,6 +49,11 @@ $(LOGIC)/prolux_decoder.spice: rtl/prolux_decoder.sv synth/prolux_decoder.tcl pr
 	$(PYTHON) -m prolux.cells2spice $(LOGIC)/prolux_decoder.json \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	  prolux_decoder $@
+
+# Self-checking bench on the receiver model and the reset test, RTL and
+# kit-cell netlist, as the logic_bench row runs them
+logic:
+	$(PYTHON) -m prolux.benches.logic_bench $(LOGIC)/bench
 
 # The decoder through the stock OpenROAD flow, as the logic_flow bench runs it
 flow:
