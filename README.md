@@ -80,36 +80,45 @@ decoder is clocked only by received pulses.
 | spice/ | one SPICE subcircuit a block, prolux_rx.spice the top level |
 | layout/ | klayout.db device library and the layout scripts of the drawn blocks |
 | rtl/ | prolux_decoder.sv |
-| benches/ | ngspice decks and the d_cosim wrapper of the decoder |
+| model/ | real-number model of the receiver and the light source of its testbenches |
+| flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks, the decoder's testbenches and the curves configuration |
 | prolux/ | measurement code and command benches (Python) |
 | synth/ | yosys script for the decoder on sky130_fd_sc_hd |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | unit tests of the measurement code, planted faults |
+| doc/ | datasheet, model description, design review and design notes |
+| tests/ | unit tests of the measurement code, the 4 kB payload and its generator, planted faults |
+
+The datasheet is doc/datasheet.rst.
 
 ## 3 Use
 
 Two commands serve a fresh clone. Both need ngspice 45, Icarus Verilog,
-Yosys with read_slang, Python 3 with pytest, the SKY130 kit under
+Yosys with read_slang, OpenROAD with its stock flow in `$FLOW_HOME`, Magic,
+Netgen, KLayout, Python 3 with pytest and matplotlib, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`.
 
 ```
 make frame     # 40-bit frame at typical: bit errors and the decoded bytes
-make check     # unit tests, layout, then signoff run on every configuration in signoff/
+make check     # unit tests, synthesis, layout, then signoff run on every configuration in signoff/
 ```
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which CI
-prints. `make synth` writes the decoder as kit cells into build/logic, and
-`make layout` draws the TIA, stage 2 and the delay line into build/layout
-with the Python that carries the klayout module (`$PYTHON_EXE`). Magic,
-Netgen and KLayout must be installed for the drawn blocks' sign-off.
-`make logic` runs the decoder's self-checking testbench on the receiver
-model and its reset test, on the RTL and on the kit-cell netlist, in
-build/logic/bench.
-`make offset-band CORNER=tt` sweeps the received widths against the slicing
-offset, which is how the offset generator's weights are chosen.
+prints. `.ci/run` installs what it can and runs `make check`.
+
+The other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make synth` | the decoder as kit cells in build/logic |
+| `make layout` | draws the TIA, stage 2 and the delay line into build/layout, with the Python that carries the klayout module (`$PYTHON_EXE`) |
+| `make logic` | the decoder's self-checking testbench on the receiver model and its reset test, RTL and kit-cell netlist, in build/logic/bench |
+| `make flow` | the decoder through the stock OpenROAD flow into build/flow |
+| `make curves` | t_d over temperature and supply and the received widths over light, then the datasheet's curves |
+| `make datasheet` | the datasheet's generated tables from the last `make check` |
+| `make offset-band CORNER=tt` | received widths against the slicing offset, for choosing the offset generator's weights |
 
 ## 4 Results
 
