@@ -1,0 +1,170 @@
+# =============================================================================
+# rxmodel.py: the receiver model's step equations in Python
+# =============================================================================
+
+"""The discrete-time front end of model/prolux_rx_model.sv, step for step,
+so that its slew rates and limiter delays can be fitted to a block run. The
+light is the staircase of model/prolux_light.sv."""
+
+from math import exp
+
+from . import linecode
+
+# Parameter names and typical values, as in the SystemVerilog model
+DEFAULTS = {
+    "STEP_NS":             10.0,
+    "TRANSIMPEDANCE_OHM":  71.8e3,
+    "TIA_TAU_NS":          15.0,
+    "COUPLING_GAIN":       1.03,
+    "HIGHPASS_TAU_NS":     2000.0,
+    "STAGE2_GAIN":         6.6,
+    "FALL_SLEW_V_PER_US":  1.2,
+    "RISE_SLEW_V_PER_US":  3.0,
+    "SLICE_OFFSET_MV":     7.3,
+    "PULSE_RISE_DELAY_NS": 154.0,
+    "PULSE_FALL_DELAY_NS": 191.0,
+    "TD_CODE0_NS":         671.0,
+    "TD_STEP_NS":          91.0,
+    "CLOCK_HIGH_NS":       900.0,
+}
+
+LIGHT_EDGE = 20e-9
+SAMPLE_PHASE = 0.25e-9
+EDGE_STEPS = 4
+
+
+# ---- Light -------------------------------------------------------------------
+
+def staircase_light(bits, first, ipeak, pedestal, period=linecode.BIT_PERIOD):
+    """Change points (time, current) of the model's light: the pedestal from
+    time zero, then each edge in EDGE_STEPS equal steps over LIGHT_EDGE."""
+    if ipeak <= 0 or pedestal < 0:
+        raise ValueError("peak must be positive and pedestal not negative")
+    if first < 0:
+        raise ValueError("first pulse before time zero")
+    changes = [(0.0, pedestal)]
+    rise = LIGHT_EDGE / EDGE_STEPS
+    for k, width in enumerate(linecode.pulse_widths(bits)):
+        start = first + k * period
+        for step in range(1, EDGE_STEPS + 1):
+            changes.append((start + step * rise, pedestal + ipeak * step / EDGE_STEPS))
+        for step in range(1, EDGE_STEPS + 1):
+            changes.append((start + width + step * rise,
+                            pedestal + ipeak * (EDGE_STEPS - step) / EDGE_STEPS))
+    return changes
+
+
+def sample_times(stop, step):
+    """The model's sampling instants, a quarter of a nanosecond off the grid."""
+    if step <= 0 or stop <= 0:
+        raise ValueError("step and stop must be positive")
+    count = int((stop - SAMPLE_PHASE) / step) + 1
+    return [SAMPLE_PHASE + k * step for k in range(count)]
+
+
+def sample(changes, times):
+    """Value of a piecewise constant signal at each (rising) time."""
+    values = []
+    index = 0
+    value = changes[0][1]
+    for time in times:
+        while index < len(changes) and changes[index][0] <= time:
+            value = changes[index][1]
+            index += 1
+        values.append(value)
+    return values
+
+
+# ---- Front end ---------------------------------------------------------------
+
+def front_end(currents, params):
+    """Stage 2 input (V, from its dark rest) at each sample of the light."""
+    step = params["STEP_NS"]
+    tia_decay = exp(-step / params["TIA_TAU_NS"])
+    tia_ramp = params["TIA_TAU_NS"] / step * (1.0 - tia_decay)
+    pass_decay = exp(-step / params["HIGHPASS_TAU_NS"])
+    pass_ramp = params["HIGHPASS_TAU_NS"] / step * (1.0 - pass_decay)
+    gain = params["COUPLING_GAIN"]
+    light = tia = params["TRANSIMPEDANCE_OHM"] * currents[0]
+    s2_in = 0.0
+    inputs = [0.0]
+    for current in currents[1:]:
+        target = params["TRANSIMPEDANCE_OHM"] * current
+        previous = tia
+        tia = target + (tia - light) * tia_decay - (target - light) * tia_ramp
+        light = target
+        s2_in = s2_in * pass_decay + gain * (tia - previous) * pass_ramp
+        inputs.append(s2_in)
+    return inputs
+
+
+def stage2(inputs, params, fall_slew=None, rise_slew=None):
+    """Stage 2 output (V, from its dark rest), slew limited each way."""
+    step = params["STEP_NS"]
+    fall = (params["FALL_SLEW_V_PER_US"] if fall_slew is None else fall_slew) * 1e-3 * step
+    rise = (params["RISE_SLEW_V_PER_US"] if rise_slew is None else rise_slew) * 1e-3 * step
+    if fall <= 0 or rise <= 0:
+        raise ValueError("slew rates must be positive")
+    gain = params["STAGE2_GAIN"]
+    output = 0.0
+    outputs = [0.0]
+    for s2_in in inputs[1:]:
+        change = -gain * s2_in - output
+        if change > rise:
+            change = rise
+        elif change < -fall:
+            change = -fall
+        output += change
+        outputs.append(output)
+    return outputs
+
+
+def slice_level(params):
+    return -params["STAGE2_GAIN"] * params["SLICE_OFFSET_MV"] * 1e-3
+
+
+def slicing_edges(times, outputs, level):
+    """Instants where stage 2's output falls below the level (pulse starts)
+    and returns above it (pulse ends), placed inside the step."""
+    if len(times) != len(outputs):
+        raise ValueError("times and outputs differ in length")
+    starts, ends = [], []
+    below = outputs[0] < level
+    for k in range(1, len(outputs)):
+        now = outputs[k] < level
+        if now != below:
+            before = outputs[k - 1]
+            crossing = times[k - 1] + (times[k] - times[k - 1]) * (level - before) / (outputs[k] - before)
+            (starts if now else ends).append(crossing)
+            below = now
+    return starts, ends
+
+
+def pulse_edges(starts, ends, rise_delay, fall_delay):
+    """rx_pulse rising and falling instants: each slicing edge delayed, and an
+    edge due no later than the one before it cancels that one."""
+    events = sorted([(time, 1) for time in starts] + [(time, 0) for time in ends])
+    queue = []
+    for time, level in events:
+        due = time + (rise_delay if level else fall_delay)
+        if queue and due <= queue[-1][0]:
+            queue.pop()
+        else:
+            queue.append((due, level))
+    rising = [time for time, level in queue if level]
+    falling = [time for time, level in queue if not level]
+    return rising, falling
+
+
+def receive(bits, first, ipeak, pedestal, params, stop=None):
+    """rx_pulse edges of the model for a bit string, in seconds."""
+    step = params["STEP_NS"] * 1e-9
+    if stop is None:
+        stop = first + (len(bits) + 1) * linecode.BIT_PERIOD
+    times = sample_times(stop, step)
+    changes = staircase_light(bits, first, ipeak, pedestal)
+    inputs = front_end(sample(changes, times), params)
+    outputs = stage2(inputs, params)
+    starts, ends = slicing_edges(times, outputs, slice_level(params))
+    return pulse_edges(starts, ends, params["PULSE_RISE_DELAY_NS"] * 1e-9,
+                       params["PULSE_FALL_DELAY_NS"] * 1e-9)
