@@ -772,3 +772,56 @@ and the trim lines. The rows are now 5.6 um apart and the trim lines sit
 well (from the rail tap's own well) and two via pads that missed or crowded
 their drain strips in the new inverters were fixed on the same runs
 (``signoff run signoff/prolux_delay.toml --only drc,lvs``).
+
+1.48 Stage 2 of the model as a fast linear stage
+------------------------------------------------
+
+The first model took stage 2 as a first-order stage of gain A2 whose output
+slewed no faster than its steepest slopes in the frame run (5.2 V/us falling
+and 8.3 V/us rising). Run on the light of the frame deck at tt with the
+pedestal, it put the received rising edges 17 to 82 ns early and the widths
+up to 87 ns off (the model's equations in Python against the waveforms of
+that deck, TIA, stage 2 and delay line extracted). On the transistors, the
+delay from a light edge to s2_out reaching the limiter threshold was 33 ns
+after zeros and 111 ns after ones. The first limiter stage rests in its
+linear range, its output (l1) lowest after a run of ones, and while l1
+swings its Miller capacitance stalls s2_out near the threshold. The delay
+from the light edge to the rx_pulse edge was linear in stage 2's level just
+before the edge (4 ns residual for rising and 7 ns for falling edges), which
+is a slew limit at an effective rate well below the steepest slope. The
+model's slew rates are now fitted to the pulse edges of a calibration
+pattern (1.2 V/us falling and 3.0 V/us rising on that run), and the same
+comparison gave widths within 11 ns.
+
+1.49 Limiter threshold read during its own kick
+-----------------------------------------------
+
+The first sweep of the limiter input read stage 2 at the instants where
+rx_pulse flipped. The limiter's switching kicks stage 2 back at that moment
+(a few mV at s2_in and about 20 mV at s2_out at tt), and the slicing offset came
+out at 2.3 mV against 7.3 mV from the dark bench (payload_model at tt,
+extracted). Stage 2 is now read 0.3 us before each flip, and the threshold is
+s2_out less the break source, so that the residual wander of stage 2 after
+the pattern drops out.
+
+1.50 Sweep that never flipped back at ff_hot
+--------------------------------------------
+
+The first sweep returned the limiter input only to stage 2's own level. At
+ff_hot, where the offset is smallest, rx_pulse rose on the way down and
+stayed high on the way back, because the kick of entry 1.49 gives the loop
+some hysteresis and stage 2 was still settling. payload_model stopped there
+("the slicing sweep did not switch rx_pulse both ways"). The sweep now ends
+0.05 V above stage 2's level.
+
+1.51 Settling pulses in the slew fit
+------------------------------------
+
+With five idle pulses before the pattern and the fit from the fourth pulse,
+the rising edges at ff_hot fitted with 30.7 ns rms (payload_model at ff_hot,
+extracted). The fourth pulse rose 401 ns after its light edge, against
+270 ns for the later pulses after ones, because the front end was still
+settling 13 us after the supply ramp. At every corner the pulses rose within
+a few ns of their steady timing only from the fifth or sixth. The run
+now sends eight idle pulses and fits from the seventh, and the rise fit at
+ff_hot is 2.5 ns rms.

@@ -6,19 +6,19 @@
 
 module prolux_rx_model #(
     parameter real STEP_NS              = 10.0,
-    parameter real TRANSIMPEDANCE_OHM   = 71.8e3,
-    parameter real TIA_TAU_NS           = 15.0,
+    parameter real TRANSIMPEDANCE_OHM   = 71.6e3,
+    parameter real TIA_TAU_NS           = 13.4,
     parameter real COUPLING_GAIN        = 1.03,
-    parameter real HIGHPASS_TAU_NS      = 2000.0,
-    parameter real STAGE2_GAIN          = 6.6,
-    parameter real FALL_SLEW_V_PER_US   = 1.2,
-    parameter real RISE_SLEW_V_PER_US   = 3.0,
-    parameter real SLICE_OFFSET_MV      = 7.3,
-    parameter real PULSE_RISE_DELAY_NS  = 154.0,
-    parameter real PULSE_FALL_DELAY_NS  = 191.0,
-    parameter real TD_CODE0_NS          = 671.0,
-    parameter real TD_STEP_NS           = 91.0,
-    parameter real CLOCK_HIGH_NS        = 900.0
+    parameter real HIGHPASS_TAU_NS      = 2030.0,
+    parameter real STAGE2_GAIN          = 6.81,
+    parameter real FALL_SLEW_V_PER_US   = 1.18,
+    parameter real RISE_SLEW_V_PER_US   = 3.26,
+    parameter real SLICE_OFFSET_MV      = 9.09,
+    parameter real PULSE_RISE_DELAY_NS  = 135.0,
+    parameter real PULSE_FALL_DELAY_NS  = 198.0,
+    parameter real TD_CODE0_NS          = 674.0,
+    parameter real TD_STEP_NS           = 91.1,
+    parameter real CLOCK_HIGH_NS        = 927.0
 ) (
     input  real        iph,
     input  logic [2:0] trim,
@@ -71,8 +71,8 @@ module prolux_rx_model #(
     // light source changing on whole nanoseconds is never sampled in the time
     // slot of its own change. STEP_NS must be a whole number of nanoseconds.
     initial begin : front_end
-        real  target, previous, change, crossing, level, due;
-        logic now_sliced;
+        real  target, previous, change, crossing, due;
+        logic now_sliced, level;
 
         #(SAMPLE_PHASE_NS);
         forever begin
@@ -90,7 +90,8 @@ module prolux_rx_model #(
                 light    = target;
 
                 // coupling high-pass
-                s2_in = s2_in * HIGHPASS_DECAY + COUPLING_GAIN * (tia_out - previous) * HIGHPASS_RAMP;
+                s2_in = s2_in * HIGHPASS_DECAY
+                      + COUPLING_GAIN * (tia_out - previous) * HIGHPASS_RAMP;
 
                 // stage 2, slew limited
                 previous = s2_out;

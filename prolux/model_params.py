@@ -7,30 +7,32 @@ from math import pi, sqrt
 from . import fit, linecode, margin, receiver, rxmodel, spice, trim, waveform
 from .benches import delay_line
 
-# Front-end run: idle pulses while the bias and the coupling settle, then a
-# pattern that reaches both ends of the baseline wander, then the dark, where
-# a break source between stage 2 and the limiter sweeps the limiter's input
-# down through its threshold and back.
-SETTLE_BITS = 8
-PATTERN = "0" + "1" * 8 + "000" + "1" + "01"
+# ---- Front-end run -------------------------------------------------------------
+
+# Idle pulses while the bias and the coupling settle, a pattern that reaches
+# both ends of the baseline wander, then the dark, where a break source
+# between stage 2 and the limiter sweeps the limiter's input through its
+# threshold and back.
+SETTLE_BITS  = 8
+PATTERN      = "0" + "1" * 8 + "000" + "1" + "01"
 FIT_FROM_BIT = 6
-DARK_SETTLE = 2e-6
-KICK_GUARD = 0.3e-6
-# Sweep corners (time from its start, volts). It returns through zero to
-# below it, because the limiter's kick back into stage 2 gives it some
-# hysteresis.
-SWEEP = ((0.0, 0.0), (10e-6, 0.2), (25e-6, -0.1), (27e-6, 0.0))
+DARK_SETTLE  = 2e-6
+KICK_GUARD   = 0.3e-6
 
-LINE_PATTERN = "0110"
+# Sweep corners, time from its start (s) and break source (V). The sweep ends
+# above stage 2's own level, because the limiter's kick back into stage 2
+# gives the loop some hysteresis.
+SWEEP = ((0.0, 0.0), (6e-6, 0.15), (14e-6, -0.05), (15e-6, 0.0))
 
-# Fit ranges
-TIA_TAU = (1e-9, 300e-9)
+LINE_PATTERN = "01"
+
+# ---- Fits -----------------------------------------------------------------------
+
+TIA_TAU      = (1e-9, 300e-9)
 HIGHPASS_TAU = (20e-9, 50e-6)
-SLEW = (0.1, 100.0)
-FIT_STEP = 5e-9
-
-# Stage 2 counts as settled where its output moves less than this
-STATIC_SLOPE = 0.05e6
+SLEW         = (0.1, 100.0)     # V/us
+FIT_STEP     = 5e-9
+STATIC_SLOPE = 0.05e6           # V/s, below which stage 2 counts as settled
 
 FRONT_END_BLOCKS = ("prolux_bias", "prolux_tia", "prolux_stage2", "prolux_limiter",
                     "prolux_delay")
@@ -203,7 +205,8 @@ def line_timing(starts, period, pulse_rising, clock_rising, clock_falling):
         clock = margin.first_in(clock_rising, start, start + period)
         fall = margin.first_after(clock_falling, clock) if clock is not None else None
         if rise is None or clock is None or fall is None or clock < rise:
-            raise spice.SimulationError(f"delay line run: no launch and clock in the bit at {start:.4e} s")
+            raise spice.SimulationError(
+                f"delay line run: no launch and clock in the bit at {start:.4e} s")
         delays.append(clock - rise)
         highs.append(fall - clock)
     return spread(delays)[0], spread(highs)[0]
@@ -348,7 +351,8 @@ def extract(corner, folder, ipeak, pedestal, search=None):
     params.update({"TD_CODE0_NS": code0, "TD_STEP_NS": step, "CLOCK_HIGH_NS": clock_high * 1e9})
     shortest = min(params["PULSE_RISE_DELAY_NS"], params["PULSE_FALL_DELAY_NS"])
     if shortest < 2 * params["STEP_NS"]:
-        raise spice.SimulationError(f"limiter delay {shortest:.1f} ns is shorter than two model steps")
+        raise spice.SimulationError(
+            f"limiter delay {shortest:.1f} ns is shorter than two model steps")
     quality.update({"trim_code": code, "td_ns": line_delay * 1e9,
                     "tia_bandwidth_mhz": 1e3 / (2 * pi * params["TIA_TAU_NS"])})
     return params, quality

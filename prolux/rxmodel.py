@@ -13,19 +13,19 @@ from . import linecode
 # Parameter names and typical values, as in the SystemVerilog model
 DEFAULTS = {
     "STEP_NS":             10.0,
-    "TRANSIMPEDANCE_OHM":  71.8e3,
-    "TIA_TAU_NS":          15.0,
+    "TRANSIMPEDANCE_OHM":  71.6e3,
+    "TIA_TAU_NS":          13.4,
     "COUPLING_GAIN":       1.03,
-    "HIGHPASS_TAU_NS":     2000.0,
-    "STAGE2_GAIN":         6.6,
-    "FALL_SLEW_V_PER_US":  1.2,
-    "RISE_SLEW_V_PER_US":  3.0,
-    "SLICE_OFFSET_MV":     7.3,
-    "PULSE_RISE_DELAY_NS": 154.0,
-    "PULSE_FALL_DELAY_NS": 191.0,
-    "TD_CODE0_NS":         671.0,
-    "TD_STEP_NS":          91.0,
-    "CLOCK_HIGH_NS":       900.0,
+    "HIGHPASS_TAU_NS":     2030.0,
+    "STAGE2_GAIN":         6.81,
+    "FALL_SLEW_V_PER_US":  1.18,
+    "RISE_SLEW_V_PER_US":  3.26,
+    "SLICE_OFFSET_MV":     9.09,
+    "PULSE_RISE_DELAY_NS": 135.0,
+    "PULSE_FALL_DELAY_NS": 198.0,
+    "TD_CODE0_NS":         674.0,
+    "TD_STEP_NS":          91.1,
+    "CLOCK_HIGH_NS":       927.0,
 }
 
 LIGHT_EDGE = 20e-9
@@ -134,7 +134,8 @@ def slicing_edges(times, outputs, level):
         now = outputs[k] < level
         if now != below:
             before = outputs[k - 1]
-            crossing = times[k - 1] + (times[k] - times[k - 1]) * (level - before) / (outputs[k] - before)
+            share = (level - before) / (outputs[k] - before)
+            crossing = times[k - 1] + (times[k] - times[k - 1]) * share
             (starts if now else ends).append(crossing)
             below = now
     return starts, ends
