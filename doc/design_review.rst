@@ -14,8 +14,7 @@ cut added findings 9 to 16, listed in section 3.
 
 The table below gives each finding with its severity, its fix and the bench
 or run that now covers it. A run named here is a bench of
-``signoff/prolux.toml``. Where that run does not exist yet, the row says so
-and the item stands in ``signoff/pending``.
+``signoff/prolux.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +89,9 @@ and the item stands in ``signoff/pending``.
        wander would pass.
      - major
      - The payload alternates runs of 0x07 with runs of 0x1E and 0x12.
-     - payload_model, not built yet (pending).
+     - payload_model at every corner, with the payload generator's check
+       that both extremes are reached (tests/test_payload.py), and the
+       planted fault stage2_cc_tenth, which payload_model must catch.
 
 2. Cases from the second reading
 ================================
@@ -126,8 +127,9 @@ They are numbered S1 to S3, apart from the findings of section 3.
      - major
      - rst_n is the power-on reset of the decoder and frame_start must never
        drive it.
-     - Logic bench with the mote's hard reset modelled, not built yet
-       (pending).
+     - logic_bench (logic_selfcheck): the mote restarts on every
+       frame_start while rst_n stays the power-on reset, and the whole
+       payload must still arrive.
    * - S3
      - The decoder is clocked only by received pulses. A decoder that
        registers T R and raises frame_end one clock later never shows it,
@@ -136,8 +138,9 @@ They are numbered S1 to S3, apart from the findings of section 3.
      - frame_end is a one-clock strobe raised on the last bit of R. The
        transmitter sends at least two idle symbols after T R, in which
        frame_end rises and clears.
-     - frame bench (two idle symbols after T R, frame_end seen); the logic
-       bench that ends its stream there is not built yet (pending).
+     - frame bench (two idle symbols after T R, frame_end seen) and
+       logic_bench, whose last stream ends exactly two idle symbols after
+       T R with frame_end raised once and cleared.
 
 3. Review of the first cut
 ==========================

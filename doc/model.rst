@@ -153,33 +153,33 @@ for model_agreement, with ipeak 0.9 uA over the 2 uA pedestal, TIA, stage 2
 and delay line extracted, bias and limiter schematic). The CPU time is that
 of the whole bench, the trim search included.
 
-======================  ========  ========  ========
-Figure                  tt        ss_cold   ff_hot
-======================  ========  ========  ========
-trim code               4         2         7
-Zt (kOhm)               71.6      75.7      64.2
-tau_t (ns)              13.4      17.7      12.1
-g                       1.031     1.055     0.999
-tau_c (us)              2.03      1.98      2.18
-A2                      6.81      8.12      4.81
-V_off (mV)              9.09      11.64     5.12
-S_f (V/us)              1.18      1.91      2.59
-S_r (V/us)              3.26      5.08      1.86
-D_r (ns)                135.4     132.7     228.9
-D_f (ns)                198.4     235.2     140.8
-rise edge fit rms (ns)  3.5       2.6       2.5
-fall edge fit rms (ns)  3.6       3.5       3.7
-t_d at the code (ns)    1038.7    1033.0    1050.3
-rx_clk high (ns)        927.4     893.6     970.3
-payload errors          0         0         0
-widest zero (ns)        559.5     595.0     488.2
-narrowest one (ns)      1422.5    1481.6    1406.5
-sampling margin (ns)    383.8     438.0     356.3
-payload_model CPU (s)   84        93        77
-width error (ns)        10.9      11.2      12.1
-t_d error (ns)          5.7       0.9       15.3
-model_agreement CPU (s) 187       200       172
-======================  ========  ========  ========
+=======================  ========  ========  ========
+Figure                   tt        ss_cold   ff_hot
+=======================  ========  ========  ========
+trim code                4         2         7
+Zt (kOhm)                71.6      75.7      64.2
+tau_t (ns)               13.4      17.7      12.1
+g                        1.031     1.055     0.999
+tau_c (us)               2.03      1.98      2.18
+A2                       6.81      8.12      4.81
+V_off (mV)               9.09      11.64     5.12
+S_f (V/us)               1.18      1.91      2.59
+S_r (V/us)               3.26      5.08      1.86
+D_r (ns)                 135.4     132.7     228.9
+D_f (ns)                 198.4     235.2     140.8
+rise edge fit rms (ns)   3.5       2.6       2.5
+fall edge fit rms (ns)   3.6       3.5       3.7
+t_d at the code (ns)     1038.7    1033.0    1050.3
+rx_clk high (ns)         927.4     893.6     970.3
+payload errors           0         0         0
+widest zero (ns)         559.5     595.0     488.2
+narrowest one (ns)       1422.5    1481.6    1406.5
+sampling margin (ns)     383.8     438.0     356.3
+payload_model CPU (s)    84        93        77
+width error (ns)         10.9      11.2      12.1
+t_d error (ns)           5.7       0.9       15.3
+model_agreement CPU (s)  187       200       172
+=======================  ========  ========  ========
 
 The widths and the margin are the model's over the 4 kB payload. The width
 and t_d errors are the largest differences, bit by bit over the 40-bit
