@@ -133,7 +133,7 @@ extracted layout, with the blocks around it as schematics.
 
 Each table below was generated from the report of the run named above it. The status column gives, as signoff reports it, whether a figure comes from the schematic or from an extracted layout. Where it says only met or missed, the figure comes from the drawn block's extracted netlist.
 
-`signoff run signoff/prolux.toml (.ci/run, clean clone of b56df26)`
+`signoff run signoff/prolux.toml (.ci/run, clean clone of 7521c8a)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -145,14 +145,14 @@ Each table below was generated from the report of the run named above it. The st
 | TIA loop with the photodiode junction, dark and at full photocurrent | at least 45 | 70.99 | deg | ss_cold iph=2.9e-06 | 70.99 | 77.54 | met on the schematic |
 | resistively fed-back second stage loop | at least 45 | 93.09 | deg | ss_cold | 93.09 | 96.69 | met on the schematic |
 | bias current within 5 % of final, from the start of a supply ramp | at most 20 | 13.106 | us | ss_cold tramp=1e-05 | 5.0979 | 13.106 | met on the schematic |
-| receiving the frame, logic included as kit cells | at most 20 | 12.436 | uW | tt ipeak=9e-07 pedestal=0 | 12.436 | 12.436 | met on the schematic |
-| 4 kB encoded payload over the pedestal, on the model | at most 0 |  | bits |  |  |  | not measured |
-| recovered pulse widths, model against transistors, on the 40-bit frame | at most 40 |  | ns |  |  |  | not measured |
-| self-checking bench of the start search and 4B/5B decoder | at most 0 |  | checks |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| receiving the frame, logic included as kit cells | at most 20 | 12.435 | uW | tt ipeak=9e-07 pedestal=0 | 12.435 | 12.435 | met on the schematic |
+| 4 kB encoded payload over the pedestal, on the model | at most 0 | 0 | bits | tt ipeak=9e-07 pedestal=2e-06 | 0 | 0 | met on the schematic |
+| recovered pulse widths, model against transistors, on the 40-bit frame | at most 40 | 12.1 | ns | ff_hot ipeak=9e-07 pedestal=2e-06 | 10.9 | 12.1 | met on the schematic |
+| self-checking bench of the start search and 4B/5B decoder | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| routing and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 | 778 | ns | tt | 778 | 778 | met |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1797 | ns | tt | 0.1797 | 0.1797 | met |
 | deliberate slicing offset less six rms noise estimates, mean less three sigma of mismatch | at least 0 | 0.037557 | mV | tt, 3sigma of 30 samples | 0.037557 | 12.462 | met on the schematic |
 | highest rx_pulse level in the dark after start-up | at most 0.1 | 0.00014623 | V | ff_hot | 4.5874e-08 | 0.00014623 | met on the schematic |
 | constant-gm core current within 5 % of final, from the start of a supply ramp | at most 20 | 13.106 | us | ss_cold tramp=1e-05 | 5.097 | 13.106 | met on the schematic |
@@ -161,19 +161,19 @@ Each table below was generated from the report of the run named above it. The st
 | rx_clk edges after three 0.30 us pulses | at least 3 | 3 | edges | tt one_width=1.4e-06 zero_width=6e-07 | 3 | 3 | met on the schematic |
 | deliberate slicing offset less six rms noise estimates, nominal run | at least 0 | 1.3691 | mV | ff_hot | 1.3691 | 8.8359 | met on the schematic |
 
-`signoff run signoff/prolux_tia.toml (.ci/run, clean clone of b56df26)`
+`signoff run signoff/prolux_tia.toml (same run)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent | at least 45 | 77.52 | deg | ss_cold iph=2.9e-06 | 77.52 | 82.13 | met |
 
-`signoff run signoff/prolux_stage2.toml (.ci/run, clean clone of b56df26)`
+`signoff run signoff/prolux_stage2.toml (same run)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | resistively fed-back loop of the drawn second stage | at least 45 | 93.1 | deg | ss_cold | 93.1 | 96.7 | met |
 
-`signoff run signoff/prolux_delay.toml (.ci/run, clean clone of b56df26)`
+`signoff run signoff/prolux_delay.toml (same run)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
