@@ -4,21 +4,28 @@
 
 """The margin of a bit is the time from its received pulse's falling edge to
 its sampling edge (rx_clk rising), positive on the correct side: for a one
-the pulse must still be high when sampled, for a zero it must have ended."""
+the pulse must still be high when sampled, for a zero it must have ended.
+Edge times are crossings in time order, so they are searched by bisection,
+which keeps a 4 kB payload's 41,000 bits fast."""
+
+from bisect import bisect_left, bisect_right
 
 
 def first_in(times, start, end):
-    for time in times:
-        if start <= time < end:
-            return time
-    return None
+    """First of sorted times inside [start, end), or None."""
+    k = bisect_left(times, start)
+    return times[k] if k < len(times) and times[k] < end else None
 
 
 def first_after(times, start):
-    for time in times:
-        if time > start:
-            return time
-    return None
+    """First of sorted times after start, or None."""
+    k = bisect_right(times, start)
+    return times[k] if k < len(times) else None
+
+
+def count_in(times, start, end):
+    """How many of sorted times lie inside [start, end)."""
+    return bisect_left(times, end) - bisect_left(times, start)
 
 
 def bit_margins(sent, starts, period, pulse_rising, pulse_falling, clock_rising):

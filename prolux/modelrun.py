@@ -8,6 +8,7 @@ from bisect import bisect_left
 from math import isfinite
 
 from . import linecode, receiver, rxmodel, spice
+from .margin import count_in, first_in
 
 SOURCES = ["benches/model/prolux_model_bench.sv", "model/prolux_rx_model.sv",
            "model/prolux_light.sv", "rtl/prolux_decoder.sv"]
@@ -128,16 +129,6 @@ def data_bit_errors(sent, received):
     for one, other in zip(sent, received):
         errors += bin(one ^ other).count("1")
     return errors
-
-
-def first_in(times, start, end):
-    """First of sorted times inside [start, end), or None."""
-    k = bisect_left(times, start)
-    return times[k] if k < len(times) and times[k] < end else None
-
-
-def count_in(times, start, end):
-    return bisect_left(times, end) - bisect_left(times, start)
 
 
 def line_bit_errors(sent, starts, period, clock_rising, data):

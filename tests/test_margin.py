@@ -81,3 +81,13 @@ def test_width_kept_when_the_clock_edge_is_missing():
     found = summary(bit_margins(sent, starts, PERIOD, rising, falling, clock[1:]), PERIOD)
     assert found["widest_zero"] == pytest.approx(0.45e-6)
     assert found["missing"] == 1
+
+
+def test_edge_search_in_sorted_times():
+    from prolux.margin import count_in, first_after, first_in
+    times = [1.0, 2.0, 2.0, 5.0]
+    assert first_in(times, 2.0, 5.0) == 2.0
+    assert first_in(times, 2.5, 5.0) is None
+    assert first_after(times, 2.0) == 5.0
+    assert first_after(times, 5.0) is None
+    assert count_in(times, 1.0, 5.0) == 3
