@@ -356,3 +356,11 @@ def extract(corner, folder, ipeak, pedestal, search=None):
     quality.update({"trim_code": code, "td_ns": line_delay * 1e9,
                     "tia_bandwidth_mhz": 1e3 / (2 * pi * params["TIA_TAU_NS"])})
     return params, quality
+
+
+def print_figures(params, quality):
+    """The model's parameters and fit figures, each named as the model's."""
+    for name, value in params.items():
+        print(f"param_{name.lower()}_model = {value:.6g}")
+    for name, value in quality.items():
+        print(f"{name}_model = {value:.6g}")

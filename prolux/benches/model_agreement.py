@@ -46,10 +46,7 @@ def main():
     print("Every figure below compares the real-number model, with parameters from")
     print("block runs at this corner, against the transistor-level receiver with the")
     print("extracted TIA, stage 2 and delay line, bit by bit over the 40-bit frame.")
-    for name, value in params.items():
-        print(f"param_{name.lower()}_model = {value:.6g}")
-    for name, value in quality.items():
-        print(f"{name}_model = {value:.6g}")
+    model_params.print_figures(params, quality)
     print(f"width_missing_bits = {width_missing}")
     print(f"td_missing_bits = {td_missing}")
     print(f"rise_error_ns = {rise_error * 1e9:.1f}")

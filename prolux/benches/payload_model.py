@@ -45,10 +45,7 @@ def main():
 
     print("Every figure below comes from the real-number model, whose parameters")
     print("come from block runs at this corner (TIA, stage 2 and delay line extracted).")
-    for name, value in params.items():
-        print(f"param_{name.lower()}_model = {value:.6g}")
-    for name, value in quality.items():
-        print(f"{name}_model = {value:.6g}")
+    model_params.print_figures(params, quality)
     print(f"payload_bits_model = {8 * len(data)}")
     print(f"bytes_decoded_model = {len(record['bytes'])}")
     print(f"frame_start_seen_model = {len(record['start'])}")
