@@ -133,7 +133,7 @@ extracted layout, with the blocks around it as schematics.
 
 Each table below was generated from the report of the run named above it. The status column gives, as signoff reports it, whether a figure comes from the schematic or from an extracted layout. Where it says only met or missed, the figure comes from the drawn block's extracted netlist.
 
-`signoff run signoff/prolux.toml (.ci/run, clean clone of 7521c8a)`
+`signoff run signoff/prolux.toml (.ci/run, clean clone of 15d43f4)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
