@@ -9,7 +9,7 @@ LOGIC   := build/logic
 LAYOUT  := build/layout
 FLOW    := build/flow
 
-.PHONY: all frame offset-band curves datasheet test check synth logic flow layout layout-png clean
+.PHONY: all frame offset-band ambient curves datasheet test check synth logic flow layout layout-png clean
 
 all: synth
 
@@ -24,6 +24,11 @@ frame:
 # edges of the band at each corner.
 offset-band:
 	signoff sim benches/offset_band.toml offset_sweep --corner $(or $(CORNER),tt) $(SWEEP)
+
+# 2 uA of ambient rising in 1, 5, 20 and 100 us in the middle of a frame,
+# then a second frame, at the three corners. About 7 CPU minutes a run.
+ambient: layout
+	signoff sim benches/ambient.toml ambient -j $(or $(JOBS),2) --out build/signoff/ambient
 
 # ---- Datasheet ------------------------------------------------------------------
 

@@ -22,20 +22,29 @@ its output y (both from their dark rest) are
 ::
 
    v[n] = Zt i[n] + (v[n-1] - Zt i[n-1]) a_t - Zt (i[n] - i[n-1]) b_t
-   x[n] = x[n-1] a_c + g (v[n] - v[n-1]) b_c
+   x[n] = y[n-1] + (x[n-1] - y[n-1]) a_f + g (v[n] - v[n-1]) b_f
    y[n] = y[n-1] + clip(-A2 x[n] - y[n-1], -S_f h, +S_r h)
 
    a = exp(-h / tau),  b = (tau / h) (1 - a)
 
-where tau_t is the TIA's time constant, tau_c = Cc R2 / (1 + A2) the
-coupling's, and S_f and S_r the slew rates of stage 2's output. Stage 2's
-output is slew limited because its NMOS side is starved at about 1 uA and the
-first limiter stage loads it with its Miller capacitance while its own output
-swings. The received pulse starts where y falls below -A2 V_off, the slicing
-offset referred to stage 2's input, and ends where y returns above it. Each
-crossing is placed inside its step by linear interpolation, and rx_pulse
-follows it after the limiter's delay D_r (rising) or D_f (falling). A pulse
-shorter than the difference of the two delays is dropped.
+where tau_t is the TIA's time constant, g = Cc / (Cc + C_in) the coupling's
+capacitive division (1 or less), tau_f = R2 (Cc + C_in) the time constant of
+stage 2's input node through its feedback resistor, and S_f and S_r the slew
+rates of stage 2's output. Stage 2's input is driven from the TIA through Cc
+and pulled towards stage 2's output through R2, so while the output follows
+-A2 x the input decays with tau_f / (1 + A2), about 2 us, and while the
+output slews it decays more slowly. Stage 2's output is slew limited because
+its NMOS side is starved at about 1 uA and the first limiter stage loads it
+with its Miller capacitance while its own output swings. The received pulse
+starts where y falls below -A2 V_off, the slicing offset referred to stage
+2's input, and ends where y returns above it. Each crossing is placed inside
+its step by linear interpolation, and rx_pulse follows it after the
+limiter's delay D_r (rising) or D_f (falling). An edge that would come due
+no later than the one before it cancels that one. Where D_r exceeds D_f (at
+ff_hot), a slicing pulse shorter than D_r - D_f is therefore dropped, and
+where D_f exceeds D_r (at tt and ss_cold), a gap shorter than D_f - D_r is
+dropped and its two pulses merge. No pulse of the line code comes near
+either length.
 
 Every rising edge of rx_pulse that finds rx_clk low and no launch in flight
 sets the launch flip-flop, and rx_clk rises t_d later, where
@@ -121,9 +130,14 @@ from the seventh pulse on:
 
 - Zt and tau_t: least squares of tia_out against the low-pass of the light,
   tau_t by a golden-section search.
-- g and tau_c: least squares of s2_in against the high-pass of tia_out, with
-  a decaying start term, tau_c by a golden-section search. The fit's constant
-  is the rest level about which s2_in swings.
+- g and tau_f: least squares of s2_in against its own node equation, driven
+  by the run's tia_out through Cc and by the run's s2_out through R2, with a
+  decaying start term, tau_f by a golden-section search. The fit's constant
+  is the difference of the two rest levels, which the offset current holds
+  across R2. R2's distributed capacitance delays its pull slightly, and a
+  free fit takes that for a gain above 1 where R2 is largest (1.012 at
+  ss_cold), so the gain is held at 1 where the free fit exceeds it. The free
+  gain is printed as coupling_free_gain_model.
 - A2: the slope of s2_out against s2_in over the samples where both move
   slower than 0.05 V/us, the pulse plateaus and the gaps.
 - V_off: in the dark after the pattern, a source between stage 2 and the

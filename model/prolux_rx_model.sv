@@ -8,8 +8,8 @@ module prolux_rx_model #(
     parameter real STEP_NS              = 10.0,
     parameter real TRANSIMPEDANCE_OHM   = 71.6e3,
     parameter real TIA_TAU_NS           = 13.4,
-    parameter real COUPLING_GAIN        = 1.03,
-    parameter real HIGHPASS_TAU_NS      = 2030.0,
+    parameter real COUPLING_GAIN        = 0.97,
+    parameter real FEEDBACK_TAU_NS      = 15800.0,
     parameter real STAGE2_GAIN          = 6.81,
     parameter real FALL_SLEW_V_PER_US   = 1.18,
     parameter real RISE_SLEW_V_PER_US   = 3.26,
@@ -33,8 +33,8 @@ module prolux_rx_model #(
     // linearly between two samples.
     localparam real TIA_DECAY      = $exp(-STEP_NS / TIA_TAU_NS);
     localparam real TIA_RAMP       = TIA_TAU_NS / STEP_NS * (1.0 - TIA_DECAY);
-    localparam real HIGHPASS_DECAY = $exp(-STEP_NS / HIGHPASS_TAU_NS);
-    localparam real HIGHPASS_RAMP  = HIGHPASS_TAU_NS / STEP_NS * (1.0 - HIGHPASS_DECAY);
+    localparam real FEEDBACK_DECAY = $exp(-STEP_NS / FEEDBACK_TAU_NS);
+    localparam real FEEDBACK_RAMP  = FEEDBACK_TAU_NS / STEP_NS * (1.0 - FEEDBACK_DECAY);
     localparam real FALL_LIMIT     = FALL_SLEW_V_PER_US * 1e-3 * STEP_NS;
     localparam real RISE_LIMIT     = RISE_SLEW_V_PER_US * 1e-3 * STEP_NS;
     localparam real SLICE_LEVEL    = -STAGE2_GAIN * SLICE_OFFSET_MV * 1e-3;
@@ -61,6 +61,8 @@ module prolux_rx_model #(
         rx_data  = 1'b0;
         sliced   = 1'b0;
         started  = 1'b0;
+        if (COUPLING_GAIN <= 0.0 || COUPLING_GAIN > 1.0)
+            $fatal(1, "prolux_rx_model: coupling gain must lie in (0, 1]");
         if (SHORTEST_DELAY < 2.0 * STEP_NS)
             $fatal(1, "prolux_rx_model: limiter delays must be at least two steps");
     end
@@ -89,9 +91,9 @@ module prolux_rx_model #(
                 tia_out  = target + (tia_out - light) * TIA_DECAY - (target - light) * TIA_RAMP;
                 light    = target;
 
-                // coupling high-pass
-                s2_in = s2_in * HIGHPASS_DECAY
-                      + COUPLING_GAIN * (tia_out - previous) * HIGHPASS_RAMP;
+                // coupling through Cc, pulled towards s2_out through R2
+                s2_in = s2_out + (s2_in - s2_out) * FEEDBACK_DECAY
+                      + COUPLING_GAIN * (tia_out - previous) * FEEDBACK_RAMP;
 
                 // stage 2, slew limited
                 previous = s2_out;

@@ -52,3 +52,29 @@ def count_errors(sent, starts, period, events):
         if len(inside) != 1 or inside[0] != bit:
             errors += 1
     return errors
+
+
+def byte_errors(sent, decoded):
+    """Data bits of the decoded bytes that differ from the sent ones.
+
+    Bytes are compared in order. Each byte missing from the end or decoded
+    beyond the sent ones counts all of its 8 bits."""
+    for value in list(sent) + list(decoded):
+        if not isinstance(value, int) or not 0 <= value <= 0xFF:
+            raise ValueError(f"not a byte: {value!r}")
+    errors = sum(bin(a ^ b).count("1") for a, b in zip(sent, decoded))
+    return errors + 8 * abs(len(sent) - len(decoded))
+
+
+def frame_errors(line_errors, sent, result):
+    """Everything a frame can lose, in bits.
+
+    The recovered line bits, the decoded bytes against the sent ones, and one
+    more for each missing frame_start or frame_end and for a code_error."""
+    if not isinstance(line_errors, int) or line_errors < 0:
+        raise ValueError(f"line errors must be a count, got {line_errors!r}")
+    for flag in ("start", "end", "error"):
+        if flag not in result:
+            raise ValueError(f"decoder result has no {flag} flag")
+    flags = (not result["start"]) + (not result["end"]) + bool(result["error"])
+    return line_errors + byte_errors(sent, result["bytes"]) + flags

@@ -40,7 +40,7 @@ def resample(time, value, instants):
 
 # ---- Filters -------------------------------------------------------------------
 
-# Both filters are exact for an input that ramps linearly between samples.
+# The filters are exact for an input that ramps linearly between samples.
 
 def lowpass(inputs, tau, step):
     decay = exp(-step / tau)
@@ -53,15 +53,22 @@ def lowpass(inputs, tau, step):
     return result
 
 
-def highpass(inputs, tau, step):
+def feedback_coupling(drive, feedback, tau, step):
+    """Node driven through a capacitor and pulled towards a feedback voltage
+    through a resistor, from zero: the response to the drive's steps plus the
+    response to the feedback alone, each with unit gain."""
+    if len(drive) != len(feedback):
+        raise ValueError("drive and feedback differ in length")
     decay = exp(-step / tau)
     ramp = tau / step * (1.0 - decay)
-    output = 0.0
-    result = [output]
-    for before, after in zip(inputs, inputs[1:]):
-        output = output * decay + (after - before) * ramp
-        result.append(output)
-    return result
+    coupled = pulled = 0.0
+    coupled_result, pulled_result = [0.0], [0.0]
+    for k in range(1, len(drive)):
+        coupled = coupled * decay + (drive[k] - drive[k - 1]) * ramp
+        pulled = pulled * decay + feedback[k - 1] * (1.0 - decay)
+        coupled_result.append(coupled)
+        pulled_result.append(pulled)
+    return coupled_result, pulled_result
 
 
 # ---- Least squares ---------------------------------------------------------------
@@ -133,18 +140,37 @@ def lowpass_fit(inputs, outputs, step, low, high):
     return gain, tau, offset, rms
 
 
-def highpass_fit(inputs, outputs, step, low, high):
-    """Gain, time constant, rest level and rms of outputs = rest + gain
-    highpass(inputs) + a decaying start term, tau between low and high."""
-    ones = [1.0] * len(inputs)
+def coupling_fit(drive, node, feedback, step, low, high, max_gain=None):
+    """Coupling gain, time constant, rest levels' difference and rms of a node
+    fed from the drive through a capacitor and from the feedback through a
+    resistor: node = rest + gain coupled(drive) + pulled(feedback - rest') +
+    a decaying start term, tau between low and high. A gain that comes out
+    above max_gain is held there and the rest fitted again."""
+    if not (len(drive) == len(node) == len(feedback)):
+        raise ValueError("drive, node and feedback differ in length")
+    if len(drive) < 10:
+        raise ValueError("too few samples for a coupling fit")
+    ones = [1.0] * len(drive)
 
-    def columns(tau):
+    def parts(tau, fixed):
+        coupled, pulled = feedback_coupling(drive, feedback, tau, step)
         decay = exp(-step / tau)
-        return [highpass(inputs, tau, step), [decay ** k for k in range(len(inputs))], ones]
+        target = [value - pull for value, pull in zip(node, pulled)]
+        starts = [decay ** k for k in range(len(drive))]
+        if fixed is None:
+            return [coupled, starts, ones], target
+        return [starts, ones], [value - fixed * part for value, part in zip(target, coupled)]
 
-    def error(tau):
-        return least_squares(columns(tau), outputs)[1]
+    def solve(fixed):
+        tau = golden(lambda value: least_squares(*parts(value, fixed))[1], low, high)
+        coefficients, rms = least_squares(*parts(tau, fixed))
+        if fixed is None:
+            gain, _, rest = coefficients
+        else:
+            gain, (_, rest) = fixed, coefficients
+        return gain, tau, rest, rms
 
-    tau = golden(error, low, high)
-    (gain, _, rest), rms = least_squares(columns(tau), outputs)
-    return gain, tau, rest, rms
+    found = solve(None)
+    if max_gain is not None and found[0] > max_gain:
+        found = solve(max_gain)
+    return found

@@ -8,8 +8,12 @@ from . import power, spice
 
 SOURCES = ["rtl/prolux_decoder.sv", "benches/logic/prolux_decoder_cosim.sv"]
 RESET_RELEASE = 3e-6
-OUTPUTS = (["d_error", "d_end", "d_valid"]
+OUTPUTS = (["d_alive", "d_error", "d_end", "d_valid"]
            + [f"d_byte{k}" for k in range(7, -1, -1)] + ["d_start"])
+
+# What ngspice says when the co-simulator did not load. It still exits 0 and
+# holds every output low, which looks like a decoder that saw nothing.
+LOAD_FAILURES = ("mismatched XSPICE/co-simulator", "Unable to open input file")
 
 
 def compile_decoder(folder):
@@ -28,26 +32,30 @@ def cosim_lines(image):
     """Bridges and the decoder; ngspice lists a vector's bits MSB first.
 
     The bridge has one threshold, because an unknown level between two would
-    reach the decoder as two clock edges (1 to x, x to 0)."""
+    reach the decoder as two clock edges (1 to x, x to 0). ngspice lowercases
+    the .model line, so the image is named relative to the run folder and its
+    name must be lowercase."""
+    if image.name != image.name.lower():
+        raise spice.SimulationError(f"decoder image name {image.name} holds capitals")
     return f"""
 * decoder and its power-on reset
 vreset  rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 10e-9:.4e} {{vdd}})
 .model  logic_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}}
 abridge [rx_clk rx_data rst_n] [d_clk d_data d_rst_n] logic_in
 adecode [d_rst_n d_data d_clk] [{' '.join(OUTPUTS)}] decoder
-.model  decoder d_cosim simulation="ivlng" sim_args=["{image}"]
+.model  decoder d_cosim simulation="ivlng" sim_args=["{image.name}"]
 """
 
 
 def replay_deck(image, time, clock, data, vdd, stop, record):
-    """The decoder alone, driven by recorded rx_clk and rx_data.
+    """The decoder alone, driven by the edges of recorded rx_clk and rx_data.
 
     The decoder loads the macro only through its clock and data pins, which
     the receiver deck models, so a second deck gives the same result at a
     fraction of the cost. Bridges in the receiver deck doubled its time
-    points."""
-    clock_points = power.pwl_points(time, clock, power.RECORD_TOLERANCE)
-    data_points = power.pwl_points(time, data, power.RECORD_TOLERANCE)
+    points. The deck must run in the image's folder."""
+    clock_points = power.edge_points(time, clock, 0.0, vdd)
+    data_points = power.edge_points(time, data, 0.0, vdd)
     return f"""* decoder replay
 .param vdd={vdd}
 vclock  rx_clk  0 {power.pwl_text(clock_points)}
@@ -63,6 +71,15 @@ tran 10n {stop:.4e} 0 100n
 
 def record_command(name):
     return f"eprvcd d_clk d_data d_rst_n {' '.join(OUTPUTS)} > {name}"
+
+
+def check_loaded(log_text, changes):
+    """A replay whose decoder did not load fails."""
+    for line in log_text.splitlines():
+        if any(failure in line for failure in LOAD_FAILURES):
+            raise spice.SimulationError(f"decoder did not load: {line.strip()}")
+    if "d_alive" not in changes or not any(value == 1 for _, value in changes["d_alive"]):
+        raise spice.SimulationError("decoder did not load: its alive output never rose")
 
 
 def decoded(changes):

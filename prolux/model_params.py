@@ -29,7 +29,7 @@ LINE_PATTERN = "01"
 # ---- Fits -----------------------------------------------------------------------
 
 TIA_TAU      = (1e-9, 300e-9)
-HIGHPASS_TAU = (20e-9, 50e-6)
+FEEDBACK_TAU = (1e-6, 200e-6)
 SLEW         = (0.1, 100.0)     # V/us
 FIT_STEP     = 5e-9
 STATIC_SLOPE = 0.05e6           # V/s, below which stage 2 counts as settled
@@ -216,7 +216,7 @@ def line_timing(starts, period, pulse_rising, clock_rising, clock_falling):
 # Fits
 # =============================================================================
 
-def fit_slews(params, inputs, times, starts, measured):
+def fit_slews(params, tia_outputs, times, starts, measured):
     """Stage 2 slew rates and limiter delays that bring the model's pulse
     edges nearest the measured ones, bit by bit. Each slew rate is searched
     for the least spread of its own edges, the delays are the mean
@@ -225,7 +225,7 @@ def fit_slews(params, inputs, times, starts, measured):
     period = linecode.BIT_PERIOD
 
     def differences(fall, rise):
-        outputs = rxmodel.stage2(inputs, params, fall, rise)
+        _, outputs = rxmodel.stage2(tia_outputs, params, fall, rise)
         begins, ends = rxmodel.slicing_edges(times, outputs, level)
         modelled = bit_edges(starts, period, begins, ends)
         rises, falls = edge_differences(measured, modelled)
@@ -292,14 +292,22 @@ def front_end_fit(time, columns, light, bits, starts, ipeak, pedestal, sweep_sta
     if not zt > 0:
         raise spice.SimulationError(f"TIA output falls with light (Zt {zt:.3g})")
 
-    # coupling into stage 2
+    # Coupling into stage 2 with its own loop: s2_in is driven from tia_out
+    # through Cc and pulled towards s2_out through R2. R2's own distributed
+    # capacitance delays that pull a little, which a free fit can take for a
+    # gain above 1 (1.012 at ss_cold), so the gain is held at 1 at most.
     inputs = fit.resample(time, s2_in, instants)
-    gain, pass_tau, rest, pass_rms = fit.highpass_fit(tia_out, inputs, FIT_STEP, *HIGHPASS_TAU)
-
-    # stage 2 gain, and its output where its input sits at the coupling's rest
     outputs = fit.resample(time, s2_out, instants)
+    free_gain, _, _, _ = fit.coupling_fit(tia_out, inputs, outputs, FIT_STEP, *FEEDBACK_TAU)
+    gain, feedback_tau, rest_difference, pass_rms = fit.coupling_fit(
+        tia_out, inputs, outputs, FIT_STEP, *FEEDBACK_TAU, max_gain=1.0)
+    if not gain > 0:
+        raise spice.SimulationError(f"coupling gain {gain:.4f} fitted, s2_in does not follow tia_out")
+
+    # Stage 2 gain, and its output at rest. The offset current through R2
+    # holds the input rest_difference from the output at rest.
     stage2_gain, intercept = static_gain(inputs, outputs, FIT_STEP)
-    output_rest = intercept - stage2_gain * rest
+    output_rest = (intercept - stage2_gain * rest_difference) / (1.0 + stage2_gain)
 
     # Limiter threshold from the sweep, below stage 2's output at rest. Stage 2
     # is read a little before each flip, because the limiter's switching kicks
@@ -320,7 +328,7 @@ def front_end_fit(time, columns, light, bits, starts, ipeak, pedestal, sweep_sta
         "TRANSIMPEDANCE_OHM": zt,
         "TIA_TAU_NS": tia_tau * 1e9,
         "COUPLING_GAIN": gain,
-        "HIGHPASS_TAU_NS": pass_tau * 1e9,
+        "FEEDBACK_TAU_NS": feedback_tau * 1e9,
         "STAGE2_GAIN": stage2_gain,
         "SLICE_OFFSET_MV": threshold / stage2_gain * 1e3,
     })
@@ -329,12 +337,13 @@ def front_end_fit(time, columns, light, bits, starts, ipeak, pedestal, sweep_sta
     step = params["STEP_NS"] * 1e-9
     model_times = rxmodel.sample_times(pattern_end, step)
     changes = rxmodel.staircase_light(bits, receiver.FIRST_PULSE, ipeak, pedestal)
-    model_inputs = rxmodel.front_end(rxmodel.sample(changes, model_times), params)
+    model_tia = rxmodel.tia(rxmodel.sample(changes, model_times), params)
     fitted = starts[FIT_FROM_BIT:]
     measured = bit_edges(fitted, linecode.BIT_PERIOD, rising, falling)
-    slews, quality = fit_slews(params, model_inputs, model_times, fitted, measured)
+    slews, quality = fit_slews(params, model_tia, model_times, fitted, measured)
     params.update(slews)
     quality.update({"tia_fit_rms_mv": tia_rms * 1e3, "coupling_fit_rms_mv": pass_rms * 1e3,
+                    "coupling_free_gain": free_gain,
                     "limiter_threshold_mv": threshold * 1e3})
     return params, quality
 

@@ -6,9 +6,6 @@ import math
 
 from . import linecode, waveform
 
-# Recorded outputs are replayed as PWL sources that follow them within 1 mV.
-RECORD_TOLERANCE = 1e-3
-
 
 def check_record(time, values):
     if len(time) != len(values):
@@ -62,26 +59,46 @@ def average_power(time, current, volts, start, stop):
     return -volts * time_average(time, current, start, stop)
 
 
-def pwl_points(time, values, tolerance):
-    """A record reduced to its changes, for a PWL source.
+def edge_points(time, values, low, high):
+    """A logic record rebuilt from its edges, two PWL points an edge.
 
-    Points inside a flat stretch are dropped and every point of an edge is
-    kept, so the source follows the record to within the tolerance."""
+    Each crossing of the mid level becomes a ramp between the rails that
+    passes the crossing with the record's own 10 to 90 % slope. A replay
+    built from every recorded point makes ngspice take a time point at each
+    of them."""
     check_record(time, values)
-    if not tolerance > 0:
-        raise ValueError("the tolerance must be positive")
-    kept = [(time[0], values[0])]
-    last = len(time) - 1
-    for k in range(1, last):
-        if time[k] <= kept[-1][0]:
-            continue
-        moving = (abs(values[k] - values[k - 1]) > tolerance
-                  or abs(values[k + 1] - values[k]) > tolerance)
-        if moving:
-            kept.append((time[k], values[k]))
-    if time[last] > kept[-1][0]:
-        kept.append((time[last], values[last]))
-    return kept
+    if not high > low:
+        raise ValueError("the high rail must lie above the low rail")
+    swing = high - low
+    middle = low + 0.5 * swing
+    rising, falling = waveform.crossings(time, values, middle)
+    rise10, fall10 = waveform.crossings(time, values, low + 0.1 * swing)
+    rise90, fall90 = waveform.crossings(time, values, low + 0.9 * swing)
+    edges = sorted([(when, 1) for when in rising] + [(when, 0) for when in falling])
+
+    def span(when, starts, ends):
+        start = max((t for t in starts if t <= when), default=None)
+        end = min((t for t in ends if t >= when), default=None)
+        if start is None or end is None:
+            return 0.0
+        return (end - start) / 0.8
+
+    level = 1 if values[0] >= middle else 0
+    points = [(time[0], high if level else low)]
+    for when, new in edges:
+        if new == level:
+            raise ValueError(f"two {'rising' if new else 'falling'} edges in a row at {when:.4e} s")
+        if new:
+            duration = span(when, rise10, rise90)
+        else:
+            duration = span(when, fall90, fall10)
+        start = max(when - duration / 2, points[-1][0])
+        end = max(when + duration / 2, start + 1e-12)
+        points += [(start, high if level else low), (end, high if new else low)]
+        level = new
+    if time[-1] > points[-1][0]:
+        points.append((time[-1], high if level else low))
+    return points
 
 
 def pwl_text(points, per_line=4):

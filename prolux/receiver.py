@@ -2,6 +2,8 @@
 # receiver.py: whole-receiver transient decks
 # =============================================================================
 
+import bisect
+
 from . import linecode, spice
 
 RAMP_TIME = 2e-6
@@ -24,19 +26,45 @@ DATA_LOAD = "5f"
 
 def light_pwl(bits, first, ipeak, pedestal, edge=LIGHT_EDGE):
     """Photocurrent of a bit string: one pulse a bit over a pedestal."""
-    if ipeak <= 0 or pedestal < 0:
-        raise ValueError("peak must be positive and pedestal not negative")
+    if pedestal < 0:
+        raise ValueError("pedestal must not be negative")
+    ambient = [(0.0, 0.0), (RAMP_TIME, 0.0), (PEDESTAL_END, pedestal)]
+    return light_over_ambient(bits, first, ipeak, ambient, edge)
+
+
+def light_over_ambient(bits, first, ipeak, ambient, edge=LIGHT_EDGE):
+    """Photocurrent of a bit string over an ambient given as (time, current)
+    points, both piecewise linear, so their sum changes slope only at the
+    points of either."""
+    if ipeak <= 0:
+        raise ValueError("peak must be positive")
     if first < PEDESTAL_END:
         raise ValueError("the first pulse must follow the pedestal's rise")
-    points = [(0.0, 0.0), (RAMP_TIME, 0.0), (PEDESTAL_END, pedestal)]
+    times = [time for time, _ in ambient]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("ambient points must rise in time")
+    if any(current < 0 for _, current in ambient):
+        raise ValueError("ambient must not be negative")
+    if any(current > 0 for time, current in ambient if time <= RAMP_TIME):
+        raise ValueError("ambient before the supply is up")
+
+    pulses = [(0.0, 0.0)]
     starts = []
     for k, width in enumerate(linecode.pulse_widths(bits)):
         start = first + k * linecode.BIT_PERIOD
         starts.append(start)
-        points += [(start, pedestal), (start + edge, pedestal + ipeak),
-                   (start + width, pedestal + ipeak),
-                   (start + width + edge, pedestal)]
-    text = " ".join(f"{t:.6e} {i:.4e}" for t, i in points)
+        pulses += [(start, 0.0), (start + edge, ipeak),
+                   (start + width, ipeak), (start + width + edge, 0.0)]
+
+    def at(points, when):
+        index = bisect.bisect_right([t for t, _ in points], when) - 1
+        if index + 1 >= len(points):
+            return points[-1][1]
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+
+    instants = sorted(set(times) | {t for t, _ in pulses})
+    text = " ".join(f"{t:.6e} {at(ambient, t) + at(pulses, t):.4e}" for t in instants)
     return text, starts
 
 
@@ -47,11 +75,15 @@ def stream(payload_bits):
     return bits, len(settle)
 
 
-def deck(title, corner, bits, ipeak, pedestal, code, control, extra="", top=None):
-    """Receiver, photodiode model, supply ramp, light and trim ties."""
+def deck(title, corner, bits, ipeak, pedestal, code, control, extra="", top=None, ambient=None):
+    """Receiver, photodiode model, supply ramp, light and trim ties. An
+    ambient given as (time, current) points takes the pedestal's place."""
     header = open(corner["header"]).read()
     top = top or spice.ROOT / "spice" / "prolux_rx.spice"
-    pwl, starts = light_pwl(bits, FIRST_PULSE, ipeak, pedestal)
+    if ambient is None:
+        pwl, starts = light_pwl(bits, FIRST_PULSE, ipeak, pedestal)
+    else:
+        pwl, starts = light_over_ambient(bits, FIRST_PULSE, ipeak, ambient)
     trims = ["vdd" if (code >> k) & 1 else "0" for k in range(3)]
     stop = starts[-1] + linecode.BIT_PERIOD
     text = f"""* {title}

@@ -15,8 +15,8 @@ DEFAULTS = {
     "STEP_NS":             10.0,
     "TRANSIMPEDANCE_OHM":  71.6e3,
     "TIA_TAU_NS":          13.4,
-    "COUPLING_GAIN":       1.03,
-    "HIGHPASS_TAU_NS":     2030.0,
+    "COUPLING_GAIN":       0.97,
+    "FEEDBACK_TAU_NS":     15800.0,
     "STAGE2_GAIN":         6.81,
     "FALL_SLEW_V_PER_US":  1.18,
     "RISE_SLEW_V_PER_US":  3.26,
@@ -77,46 +77,52 @@ def sample(changes, times):
 
 # ---- Front end ---------------------------------------------------------------
 
-def front_end(currents, params):
-    """Stage 2 input (V, from its dark rest) at each sample of the light."""
+def tia(currents, params):
+    """TIA output (V) at each sample of the light."""
     step = params["STEP_NS"]
-    tia_decay = exp(-step / params["TIA_TAU_NS"])
-    tia_ramp = params["TIA_TAU_NS"] / step * (1.0 - tia_decay)
-    pass_decay = exp(-step / params["HIGHPASS_TAU_NS"])
-    pass_ramp = params["HIGHPASS_TAU_NS"] / step * (1.0 - pass_decay)
-    gain = params["COUPLING_GAIN"]
-    light = tia = params["TRANSIMPEDANCE_OHM"] * currents[0]
-    s2_in = 0.0
-    inputs = [0.0]
+    decay = exp(-step / params["TIA_TAU_NS"])
+    ramp = params["TIA_TAU_NS"] / step * (1.0 - decay)
+    light = output = params["TRANSIMPEDANCE_OHM"] * currents[0]
+    outputs = [output]
     for current in currents[1:]:
         target = params["TRANSIMPEDANCE_OHM"] * current
-        previous = tia
-        tia = target + (tia - light) * tia_decay - (target - light) * tia_ramp
+        output = target + (output - light) * decay - (target - light) * ramp
         light = target
-        s2_in = s2_in * pass_decay + gain * (tia - previous) * pass_ramp
-        inputs.append(s2_in)
-    return inputs
+        outputs.append(output)
+    return outputs
 
 
-def stage2(inputs, params, fall_slew=None, rise_slew=None):
-    """Stage 2 output (V, from its dark rest), slew limited each way."""
+def stage2(tia_outputs, params, fall_slew=None, rise_slew=None):
+    """Stage 2 input and output (V, from their dark rest) in its own loop.
+
+    The input follows the TIA through the coupling capacitor and is pulled
+    towards the output through R2, and the output follows -A times the input,
+    slew limited each way. While stage 2 slews, its output lags and R2
+    pulls the input back more slowly than a fixed high-pass would."""
     step = params["STEP_NS"]
     fall = (params["FALL_SLEW_V_PER_US"] if fall_slew is None else fall_slew) * 1e-3 * step
     rise = (params["RISE_SLEW_V_PER_US"] if rise_slew is None else rise_slew) * 1e-3 * step
     if fall <= 0 or rise <= 0:
         raise ValueError("slew rates must be positive")
+    coupling = params["COUPLING_GAIN"]
+    if not 0 < coupling <= 1:
+        raise ValueError(f"coupling gain {coupling} is not that of a capacitor divider")
+    decay = exp(-step / params["FEEDBACK_TAU_NS"])
+    ramp = params["FEEDBACK_TAU_NS"] / step * (1.0 - decay)
     gain = params["STAGE2_GAIN"]
-    output = 0.0
-    outputs = [0.0]
-    for s2_in in inputs[1:]:
+    s2_in = output = 0.0
+    inputs, outputs = [0.0], [0.0]
+    for before, after in zip(tia_outputs, tia_outputs[1:]):
+        s2_in = output + (s2_in - output) * decay + coupling * (after - before) * ramp
         change = -gain * s2_in - output
         if change > rise:
             change = rise
         elif change < -fall:
             change = -fall
         output += change
+        inputs.append(s2_in)
         outputs.append(output)
-    return outputs
+    return inputs, outputs
 
 
 def slice_level(params):
@@ -164,8 +170,7 @@ def receive(bits, first, ipeak, pedestal, params, stop=None):
         stop = first + (len(bits) + 1) * linecode.BIT_PERIOD
     times = sample_times(stop, step)
     changes = staircase_light(bits, first, ipeak, pedestal)
-    inputs = front_end(sample(changes, times), params)
-    outputs = stage2(inputs, params)
+    _, outputs = stage2(tia(sample(changes, times), params), params)
     starts, ends = slicing_edges(times, outputs, slice_level(params))
     return pulse_edges(starts, ends, params["PULSE_RISE_DELAY_NS"] * 1e-9,
                        params["PULSE_FALL_DELAY_NS"] * 1e-9)

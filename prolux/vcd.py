@@ -75,3 +75,18 @@ def edges(changes, rising=True):
                 found.append(time)
         previous = value
     return found
+
+
+def window(changes, start, stop):
+    """Every signal's changes inside [start, stop), each led by the value it
+    held at the start."""
+    if not stop > start:
+        raise ValueError("the window must end after it starts")
+    result = {}
+    for name, signal in changes.items():
+        inside = [(time, value) for time, value in signal if start <= time < stop]
+        before = [value for time, value in signal if time < start]
+        if before and not (inside and inside[0][0] == start):
+            inside.insert(0, (start, before[-1]))
+        result[name] = inside
+    return result

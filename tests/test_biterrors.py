@@ -4,7 +4,7 @@
 
 import pytest
 
-from prolux.biterrors import count_errors, recovered_bits
+from prolux.biterrors import byte_errors, count_errors, frame_errors, recovered_bits
 
 PERIOD = 3.125e-6
 SENT = [1, 1, 0, 0, 0, 1, 0, 0, 0, 1]
@@ -80,3 +80,47 @@ def test_unknown_bit_is_an_error():
     time, _ = events[2]
     events[2] = (time, None)
     assert count_errors(SENT, STARTS, PERIOD, events) == 1
+
+
+# ---- Decoded bytes -----------------------------------------------------------
+
+GOOD = {"bytes": [0x07, 0x1E], "start": True, "end": True, "error": False}
+
+
+def test_same_bytes_have_no_errors():
+    assert byte_errors([0x07, 0x1E], [0x07, 0x1E]) == 0
+
+
+def test_byte_errors_count_bits_in_either_order():
+    assert byte_errors([0x07, 0x1E], [0x06, 0x1E]) == 1
+    assert byte_errors([0x06, 0x1E], [0x07, 0x1E]) == 1
+    assert byte_errors([0x07, 0x1E], [0x07, 0xE1]) == 8
+
+
+def test_missing_and_extra_bytes_count_eight_bits():
+    assert byte_errors([0x07, 0x1E], [0x07]) == 8
+    assert byte_errors([0x07], [0x07, 0x1E]) == 8
+    assert byte_errors([0x07, 0x1E], []) == 16
+
+
+def test_garbled_byte_fails():
+    with pytest.raises(ValueError):
+        byte_errors([0x07], [256])
+    with pytest.raises(ValueError):
+        byte_errors([None], [0x07])
+
+
+def test_frame_errors_add_line_bytes_and_flags():
+    assert frame_errors(0, [0x07, 0x1E], GOOD) == 0
+    assert frame_errors(2, [0x07, 0x1E], GOOD) == 2
+    lost = dict(GOOD, bytes=[0x07], end=False, error=True)
+    assert frame_errors(0, [0x07, 0x1E], lost) == 10
+    silent = {"bytes": [], "start": False, "end": False, "error": False}
+    assert frame_errors(0, [0x07, 0x1E], silent) == 18
+
+
+def test_frame_errors_need_flags_and_a_count():
+    with pytest.raises(ValueError):
+        frame_errors(0, [0x07], {"bytes": [0x07], "start": True})
+    with pytest.raises(ValueError):
+        frame_errors(-1, [0x07], GOOD)

@@ -37,14 +37,6 @@ def test_lowpass_step_is_exact():
         assert output[k] == pytest.approx(exact, abs=1e-12)
 
 
-def test_highpass_step_decays_with_its_own_time_constant():
-    tau = 2e-6
-    inputs = [0.0] + [1.0] * 400
-    output = fit.highpass(inputs, tau, STEP)
-    assert output[400] / output[200] == pytest.approx(exp(-200 * STEP / tau), rel=1e-9)
-    assert output[1] == pytest.approx(tau / STEP * (1 - exp(-STEP / tau)))
-
-
 def test_least_squares_recovers_a_combination():
     x = [float(k) for k in range(10)]
     target = [3.0 * v - 2.0 for v in x]
@@ -89,14 +81,54 @@ def test_lowpass_fit_recovers_gain_and_time_constant():
     assert rms < 1e-5
 
 
-def test_highpass_fit_recovers_gain_rest_and_time_constant():
-    tia = [70e3 * v for v in light_steps(4000)]
-    start = 0.01
-    decay = exp(-STEP / 2e-6)
-    s2_in = [1.27 + 0.95 * h + start * decay ** k
-             for k, h in enumerate(fit.highpass(tia, 2e-6, STEP))]
-    gain, tau, rest, rms = fit.highpass_fit(tia, s2_in, STEP, 20e-9, 50e-6)
+def loop_record(gain=0.95, tau=15e-6, stage2_gain=6.8, rests=(1.27, 1.32), steps=8000):
+    """s2_in and s2_out of a coupled stage 2 loop driven by TIA steps."""
+    decay = exp(-STEP / tau)
+    ramp = tau / STEP * (1.0 - decay)
+    tia = [0.0 if (k // 600) % 2 == 0 else 0.06 for k in range(steps)]
+    node = output = 0.0
+    nodes, outputs = [0.0], [0.0]
+    for k in range(1, steps):
+        node = output * (1 - decay) + decay * node + gain * ramp * (tia[k] - tia[k - 1])
+        output = max(output - 0.01, min(output + 0.03, -stage2_gain * node))
+        nodes.append(node)
+        outputs.append(output)
+    return tia, [rests[0] + v for v in nodes], [rests[1] + v for v in outputs]
+
+
+def test_coupling_fit_recovers_gain_and_loop_time_constant():
+    tia, node, feedback = loop_record()
+    gain, tau, rest, rms = fit.coupling_fit(tia, node, feedback, STEP, 1e-6, 200e-6)
     assert gain == pytest.approx(0.95, rel=1e-3)
-    assert tau == pytest.approx(2e-6, rel=1e-3)
-    assert rest == pytest.approx(1.27, abs=1e-5)
+    assert tau == pytest.approx(15e-6, rel=1e-3)
+    assert rest == pytest.approx(-0.05, abs=1e-5)
     assert rms < 1e-6
+
+
+def test_coupling_fit_tells_two_gains_apart():
+    for gain in (0.6, 0.9):
+        tia, node, feedback = loop_record(gain=gain, tau=5e-6)
+        found, tau, _, _ = fit.coupling_fit(tia, node, feedback, STEP, 1e-6, 200e-6)
+        assert found == pytest.approx(gain, rel=1e-3)
+        assert tau == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_coupling_fit_holds_a_gain_at_its_bound():
+    tia, node, feedback = loop_record(gain=1.02)
+    free, _, _, _ = fit.coupling_fit(tia, node, feedback, STEP, 1e-6, 200e-6)
+    held, tau, _, rms = fit.coupling_fit(tia, node, feedback, STEP, 1e-6, 200e-6, max_gain=1.0)
+    assert free == pytest.approx(1.02, rel=1e-3)
+    assert held == 1.0
+    assert rms > 1e-5
+    tia, node, feedback = loop_record(gain=0.9)
+    below, _, _, _ = fit.coupling_fit(tia, node, feedback, STEP, 1e-6, 200e-6, max_gain=1.0)
+    assert below == pytest.approx(0.9, rel=1e-3)
+
+
+def test_coupling_fit_refuses_bad_records():
+    tia, node, feedback = loop_record(steps=100)
+    with pytest.raises(ValueError):
+        fit.coupling_fit(tia, node[:-1], feedback, STEP, 1e-6, 200e-6)
+    with pytest.raises(ValueError):
+        fit.coupling_fit(tia[:5], node[:5], feedback[:5], STEP, 1e-6, 200e-6)
+

@@ -4,6 +4,8 @@
 
 import pytest
 
+from prolux import rxmodel
+from prolux.benches import logic_bench
 from prolux.benches.logic_bench import count, failures, reset_unknowns
 
 SELFCHECK = """FAIL at 8408.265 us: byte 120 is 0x5c, sent 0xc5
@@ -106,3 +108,12 @@ def test_missing_phase_fails():
 def test_missing_reset_line_fails():
     with pytest.raises(ValueError):
         reset_unknowns(RESET.replace("reset_unknowns = 8\n", ""))
+
+
+def test_typical_code_follows_the_model_delays():
+    params = dict(rxmodel.DEFAULTS, TD_CODE0_NS=674.0, TD_STEP_NS=91.1)
+    assert logic_bench.typical_code(params) == 4
+    params = dict(rxmodel.DEFAULTS, TD_CODE0_NS=900.0, TD_STEP_NS=45.0)
+    assert logic_bench.typical_code(params) == 2
+    with pytest.raises(ValueError):
+        logic_bench.typical_code(dict(rxmodel.DEFAULTS, TD_CODE0_NS=-900.0, TD_STEP_NS=45.0))

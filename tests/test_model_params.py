@@ -131,7 +131,7 @@ def test_slew_fit_recovers_known_slews_and_delays():
     stop = starts[-1] + PERIOD
     times = rxmodel.sample_times(stop, step)
     changes = rxmodel.staircase_light(bits, receiver.FIRST_PULSE, 0.9e-6, 2e-6)
-    inputs = rxmodel.front_end(rxmodel.sample(changes, times), truth)
+    inputs = rxmodel.tia(rxmodel.sample(changes, times), truth)
     guess = dict(truth, FALL_SLEW_V_PER_US=2.2, RISE_SLEW_V_PER_US=1.75)
     fitted, quality = model_params.fit_slews(guess, inputs, times, starts[3:], measured[3:])
     assert fitted["FALL_SLEW_V_PER_US"] == pytest.approx(1.1, rel=0.05)
@@ -149,7 +149,7 @@ def test_slew_fit_fails_without_measured_pulses():
     step = params["STEP_NS"] * 1e-9
     times = rxmodel.sample_times(starts[-1] + PERIOD, step)
     changes = rxmodel.staircase_light(bits, receiver.FIRST_PULSE, 0.9e-6, 2e-6)
-    inputs = rxmodel.front_end(rxmodel.sample(changes, times), params)
+    inputs = rxmodel.tia(rxmodel.sample(changes, times), params)
     with pytest.raises(spice.SimulationError):
         model_params.fit_slews(params, inputs, times, starts, [None] * len(starts))
 

@@ -5,7 +5,7 @@
 import pytest
 
 from prolux import linecode
-from prolux.power import (average_power, decode_stream, pwl_points, pwl_text,
+from prolux.power import (average_power, decode_stream, edge_points, pwl_text,
                           sampled_bits, strobed_bytes, value_at)
 
 
@@ -49,23 +49,7 @@ def test_bad_record_or_window_fails(time, current, start, stop):
         average_power(time, current, 1.8, start, stop)
 
 
-# ---- PWL from a record -----------------------------------------------------------
-
-def test_flat_stretches_are_dropped_and_edges_kept():
-    time = [k * 1e-9 for k in range(10)]
-    values = [0, 0, 0, 0, 0.9, 1.8, 1.8, 1.8, 1.8, 1.8]
-    points = pwl_points(time, values, 1e-3)
-    assert [t for t, _ in points] == [time[k] for k in (0, 3, 4, 5, 9)]
-    for when in (2e-9, 4.5e-9, 7e-9):
-        kept = value_at([t for t, _ in points], [v for _, v in points], when)
-        assert kept == pytest.approx(value_at(time, values, when))
-
-
-def test_repeated_time_is_dropped():
-    points = pwl_points([0.0, 1e-9, 1e-9, 2e-9], [0, 1, 1, 0], 1e-3)
-    times = [t for t, _ in points]
-    assert times == sorted(set(times))
-
+# ---- PWL text -----------------------------------------------------------
 
 def test_pwl_text_is_continued():
     text = pwl_text([(k * 1e-9, 0.0) for k in range(6)], per_line=4)
@@ -158,3 +142,63 @@ def test_meter_needs_every_block():
     with pytest.raises(SimulationError):
         metered(TOP.replace("xtia    pd pd tia_out vdd", "xtia    pd vdd tia_out vdd"),
                 blocks=("bias", "tia"))
+
+
+# ---- Edge replay ---------------------------------------------------------------
+
+
+def pulse_record(rise=10e-9, fall=4e-9, high=1.8):
+    """A pulse sampled every nanosecond, rising at 100 ns and falling at 300 ns."""
+    time = [k * 1e-9 for k in range(501)]
+
+    def level(t):
+        if t < 100e-9:
+            return 0.0
+        if t < 100e-9 + rise:
+            return high * (t - 100e-9) / rise
+        if t < 300e-9:
+            return high
+        if t < 300e-9 + fall:
+            return high * (1 - (t - 300e-9) / fall)
+        return 0.0
+    return time, [level(t) for t in time]
+
+
+def test_edges_keep_their_times_and_slopes():
+    time, values = pulse_record()
+    points = edge_points(time, values, 0.0, 1.8)
+    assert len(points) == 6
+    assert points[1] == pytest.approx((100e-9, 0.0), abs=1e-10)
+    assert points[2] == pytest.approx((110e-9, 1.8), abs=1e-10)
+    assert points[3] == pytest.approx((300e-9, 1.8), abs=1e-10)
+    assert points[4] == pytest.approx((304e-9, 0.0), abs=1e-10)
+
+
+def test_swapped_slopes_are_seen():
+    time, values = pulse_record(rise=4e-9, fall=10e-9)
+    points = edge_points(time, values, 0.0, 1.8)
+    assert points[2][0] - points[1][0] == pytest.approx(4e-9, abs=1e-10)
+    assert points[4][0] - points[3][0] == pytest.approx(10e-9, abs=1e-10)
+
+
+def test_a_record_that_starts_high_falls_first():
+    time, values = pulse_record()
+    inverted = [1.8 - value for value in values]
+    points = edge_points(time, inverted, 0.0, 1.8)
+    assert points[0][1] == 1.8
+    assert points[2][1] == 0.0
+
+
+def test_a_quiet_record_is_two_points():
+    assert edge_points([0.0, 1e-6], [0.0, 0.01], 0.0, 1.8) == [(0.0, 0.0), (1e-6, 0.0)]
+
+
+def test_a_garbled_record_fails():
+    with pytest.raises(ValueError):
+        edge_points([0.0], [0.0], 0.0, 1.8)
+    with pytest.raises(ValueError):
+        edge_points([0.0, 2e-9, 1e-9], [0.0, 1.8, 0.0], 0.0, 1.8)
+    with pytest.raises(ValueError):
+        edge_points([0.0, 1e-9], [0.0, float("nan")], 0.0, 1.8)
+    with pytest.raises(ValueError):
+        edge_points([0.0, 1e-9], [0.0, 1.8], 1.8, 0.0)

@@ -41,28 +41,53 @@ def test_samples_never_fall_on_whole_nanoseconds():
     assert all(abs(t * 1e9 - round(t * 1e9)) > 0.2 for t in times)
 
 
-def test_front_end_step_follows_both_time_constants():
-    params = dict(PARAMS, STEP_NS=10.0, TIA_TAU_NS=20.0, HIGHPASS_TAU_NS=2000.0,
-                  TRANSIMPEDANCE_OHM=70e3, COUPLING_GAIN=0.9)
-    currents = [0.0] + [1e-6] * 300
-    inputs = rxmodel.front_end(currents, params)
-    # after the TIA has settled the coupling decays alone
-    assert inputs[300] / inputs[200] == pytest.approx(exp(-1000 / 2000), rel=1e-3)
-    peak = max(inputs)
-    assert peak == pytest.approx(0.9 * 70e3 * 1e-6, rel=0.05)
+def test_tia_step_follows_its_time_constant():
+    params = dict(PARAMS, STEP_NS=10.0, TIA_TAU_NS=20.0, TRANSIMPEDANCE_OHM=70e3)
+    outputs = rxmodel.tia([0.0] + [1e-6] * 300, params)
+    assert outputs[0] == 0.0
+    assert outputs[300] == pytest.approx(0.07, rel=1e-6)
+    # a linear ramp over the first step, then the pole
+    assert 0.07 - outputs[3] == pytest.approx((0.07 - outputs[1]) * exp(-20 / 20), rel=1e-6)
+
+
+def test_stage2_loop_decays_with_the_loop_time_constant():
+    # With fast slews the loop is linear, and the input decays with
+    # R2 C / (1 + A), not with R2 C.
+    params = dict(PARAMS, STEP_NS=10.0, FEEDBACK_TAU_NS=16000.0, STAGE2_GAIN=7.0,
+                  COUPLING_GAIN=0.9, FALL_SLEW_V_PER_US=1e3, RISE_SLEW_V_PER_US=1e3)
+    tia_outputs = [0.0] + [0.06] * 400
+    inputs, outputs = rxmodel.stage2(tia_outputs, params)
+    assert inputs[1] == pytest.approx(0.9 * 0.06, rel=1e-3)
+    assert inputs[400] / inputs[200] == pytest.approx(exp(-2000 / 2000), rel=5e-3)
+    assert outputs[300] == pytest.approx(-7.0 * inputs[300], rel=1e-9)
+
+
+def test_slewing_stage2_pulls_its_input_back_slower():
+    fast = dict(PARAMS, STEP_NS=10.0, FALL_SLEW_V_PER_US=1e3, RISE_SLEW_V_PER_US=1e3)
+    slow = dict(fast, FALL_SLEW_V_PER_US=0.5)
+    tia_outputs = [0.0] + [0.06] * 100
+    fast_inputs, _ = rxmodel.stage2(tia_outputs, fast)
+    slow_inputs, _ = rxmodel.stage2(tia_outputs, slow)
+    assert slow_inputs[100] > fast_inputs[100]
 
 
 def test_stage2_slews_at_each_edge_rate():
-    params = dict(PARAMS, STEP_NS=10.0, STAGE2_GAIN=5.0)
-    inputs = [0.0] + [0.1] * 100 + [-0.1] * 100
-    outputs = rxmodel.stage2(inputs, params, fall_slew=1.0, rise_slew=4.0)
+    params = dict(PARAMS, STEP_NS=10.0, STAGE2_GAIN=5.0, COUPLING_GAIN=1.0,
+                  FEEDBACK_TAU_NS=1e12)
+    tia_outputs = [0.0] + [0.1] * 100 + [-0.1] * 100
+    _, outputs = rxmodel.stage2(tia_outputs, params, fall_slew=1.0, rise_slew=4.0)
     # falling at 1 V/us is 10 mV a step, rising at 4 V/us is 40 mV
     assert outputs[1] == pytest.approx(-0.01)
     assert outputs[10] == pytest.approx(-0.10)
     assert outputs[100] == pytest.approx(-0.5)
     assert outputs[102] - outputs[101] == pytest.approx(0.04)
     with pytest.raises(ValueError):
-        rxmodel.stage2(inputs, params, fall_slew=0.0, rise_slew=1.0)
+        rxmodel.stage2(tia_outputs, params, fall_slew=0.0, rise_slew=1.0)
+
+
+def test_coupling_above_one_is_refused():
+    with pytest.raises(ValueError):
+        rxmodel.stage2([0.0, 0.1], dict(PARAMS, COUPLING_GAIN=1.03))
 
 
 def test_slicing_edges_are_placed_inside_the_step():

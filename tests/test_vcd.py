@@ -59,3 +59,16 @@ def test_edges_through_unknown():
                (4e-6, None), (4.1e-6, 0)]
     assert vcd.edges(changes) == [1.2e-6]
     assert vcd.edges(changes, rising=False) == [3.1e-6]
+
+
+def test_window_keeps_the_level_at_its_start():
+    changes = {"a": [(0.0, 0), (1.0, 1), (3.0, 0), (5.0, 1)], "b": [(2.5, 1)]}
+    inside = vcd.window(changes, 2.0, 5.0)
+    assert inside["a"] == [(2.0, 1), (3.0, 0)]
+    assert inside["b"] == [(2.5, 1)]
+    assert vcd.window(changes, 1.0, 2.0)["a"] == [(1.0, 1)]
+
+
+def test_window_must_end_after_it_starts():
+    with pytest.raises(ValueError):
+        vcd.window({"a": [(0.0, 1)]}, 2.0, 2.0)

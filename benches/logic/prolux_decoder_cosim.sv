@@ -5,10 +5,14 @@
 `timescale 1ns / 1ps
 
 // d_cosim takes one input and one output vector, so the ports are packed here.
+// The constant high bit shows that the image loaded, because a d_cosim
+// instance without its image holds every output low.
 module prolux_decoder_cosim (
     input  logic [2:0]  inputs,
-    output logic [11:0] outputs
+    output logic [12:0] outputs
 );
+
+    assign outputs[12] = 1'b1;
 
     prolux_decoder decoder (
         .rx_clk      (inputs[0]),

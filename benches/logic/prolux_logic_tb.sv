@@ -4,7 +4,10 @@
 
 `timescale 1ns / 1ps
 
-module prolux_logic_tb;
+module prolux_logic_tb #(
+    // the code that the trim search picks on the model's typical delays
+    parameter [2:0] TRIM = 3'd4
+);
 
     // ---- Settings ------------------------------------------------------------
 
@@ -14,7 +17,6 @@ module prolux_logic_tb;
     localparam real    BIT_NS        = 3125.0;
     localparam real    LIMIT_NS      = 200.0e6;
     localparam int     PRINTED_MAX   = 200;
-    localparam [2:0]   TRIM          = 3'd3;
     localparam [4:0]   SYMBOL_BAD    = 5'b11001;
     localparam [4:0]   SYMBOL_T      = 5'b01101;
 

@@ -24,17 +24,19 @@ def main():
 
     time, (clock, data) = spice.read_table(folder / "outputs.txt", 2)
     replay = logic.replay_deck(image, time, clock, data, corner["vdd"], stop, "frame.vcd")
-    spice.run(replay, folder, "decoder")
+    log = spice.run(replay, folder, "decoder")
 
     changes = vcd.read(folder / "frame.vcd")
+    logic.check_loaded(log, changes)
     rising = vcd.edges(changes["d_clk"])
     falling = vcd.edges(changes["d_clk"], rising=False)
     data = [vcd.value_at(changes["d_data"], time) for time in falling]
     events = biterrors.recovered_bits(rising, falling, data)
     sent = [int(bit) for bit in frame]
-    errors = biterrors.count_errors(
+    line_errors = biterrors.count_errors(
         sent, starts[first:first + len(frame)], linecode.BIT_PERIOD, events)
     result = logic.decoded(changes)
+    errors = biterrors.frame_errors(line_errors, list(linecode.TEST_FRAME_BYTES), result)
 
     print(f"trim_code = {code}")
     print(f"td_trim_ns = {delays[code] * 1e9:.1f}")
@@ -43,6 +45,7 @@ def main():
     print(f"frame_start_seen = {int(result['start'])}")
     print(f"frame_end_seen = {int(result['end'])}")
     print(f"code_error_seen = {int(result['error'])}")
+    print(f"line_bit_errors = {line_errors}")
     print(f"bit_errors = {errors}")
 
 

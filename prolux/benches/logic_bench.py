@@ -10,6 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .. import rxmodel, trim
 from ..spice import ROOT, SimulationError, command_main
 
 LOGIC_SOURCES = ["model/prolux_light.sv", "model/prolux_rx_model.sv",
@@ -95,6 +96,13 @@ def run(command, folder, log, timeout):
     return text
 
 
+def typical_code(params=rxmodel.DEFAULTS):
+    """The trim code that the search picks on the model's typical delays."""
+    delays = [(params["TD_CODE0_NS"] + code * params["TD_STEP_NS"]) * 1e-9
+              for code in trim.CODES]
+    return trim.choose_code(delays)
+
+
 def compile_bench(folder, name, top, sources, defines=()):
     image = folder / f"{name}.vvp"
     run(["iverilog", "-g2012", *defines, "-s", top, "-o", str(image),
@@ -133,11 +141,15 @@ def cell_models():
 # ---- Bench -----------------------------------------------------------------------
 
 def selfcheck(folder):
+    code = typical_code()
     image = compile_bench(folder, "selfcheck", "prolux_logic_tb",
-                          [ROOT / source for source in LOGIC_SOURCES])
+                          [ROOT / source for source in LOGIC_SOURCES],
+                          [f"-Pprolux_logic_tb.TRIM={code}"])
     text = run(["vvp", "-n", str(image), f"+payload={ROOT / PAYLOAD}"],
                folder, "selfcheck.log", SELFCHECK_SECONDS)
-    return failures(text), {name: count(text, name) for name in TALLIES}
+    tallies = {name: count(text, name) for name in TALLIES}
+    tallies["trim_code"] = code
+    return failures(text), tallies
 
 
 def reset_test(folder):

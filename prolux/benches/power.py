@@ -104,8 +104,8 @@ def logic_deck(corner, library, cells, time, clock, data, stop):
     vdd = corner["vdd"]
     release = [(0.0, 0.0), (logic.RESET_RELEASE, 0.0),
                (logic.RESET_RELEASE + 10e-9, vdd), (stop, vdd)]
-    clock_points = power.pwl_points(time, clock, power.RECORD_TOLERANCE)
-    data_points = power.pwl_points(time, data, power.RECORD_TOLERANCE)
+    clock_points = power.edge_points(time, clock, 0.0, vdd)
+    data_points = power.edge_points(time, data, 0.0, vdd)
     loads = "".join(f"cload_{name} {name} 0 {OUTPUT_LOAD}\n" for name in LOGIC_OUTPUTS)
     saves = " ".join(f"v({name})" for name in LOGIC_OUTPUTS)
     return f"""* power bench, decoder as kit cells
