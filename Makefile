@@ -29,6 +29,7 @@ offset-band:
 # then a second frame, at the three corners. About 7 CPU minutes a run.
 ambient: layout
 	signoff sim benches/ambient.toml ambient -j $(or $(JOBS),2) --out build/signoff/ambient
+	$(PYTHON) -m prolux.datasheet --ambient doc/datasheet.rst build/signoff/ambient
 
 # ---- Datasheet ------------------------------------------------------------------
 

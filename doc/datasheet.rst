@@ -494,6 +494,18 @@ The transmitter must meet the following.
   one stream exactly two idle symbols after T R.
 * Peak photocurrent 0.9 uA or more, with ambient light of 2 uA or less.
 
+9.1 Changing ambient light
+--------------------------
+
+The ambient bench (``make ambient``, benches/ambient.toml) sends the test
+frame with 2 uA of ambient rising in its middle over the rise time given in
+the first column, then a second frame after four idle symbols. The table
+gives, at each corner, the bit errors of the first frame (line and decoded
+bytes counted as in the frame bench) and whether the second frame decoded.
+
+.. generated: ambient
+.. end of generated: ambient
+
 10 Typical performance curves
 =============================
 

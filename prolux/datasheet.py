@@ -203,6 +203,47 @@ def power_table(log_text):
     return rows
 
 
+# ---- Ambient step --------------------------------------------------------------
+
+def ambient_cell(log_text):
+    """First-frame bit errors and the second frame's fate, as one cell."""
+    figures = spice.figures(log_text)
+    needed = ("first_frame_errors", "second_frame_errors")
+    if any(name not in figures for name in needed):
+        return "run failed"
+    first = int(figures["first_frame_errors"])
+    second = int(figures["second_frame_errors"])
+    fate = "decoded" if second == 0 else f"lost ({second} bits)"
+    return f"{first} / {fate}"
+
+
+def ambient_table(folder, corners):
+    """Rows of rise time, then first-frame errors and the second frame at
+    each corner, from the run folders of the ambient bench."""
+    cells = {}
+    for log in Path(folder).glob("*/command.log"):
+        corner = run_corner(log.parent.name, corners)
+        rise = re.search(r"_rise_([-+0-9.eE]+)", log.parent.name)
+        if corner is None or rise is None:
+            raise ValueError(f"run folder {log.parent.name} names no corner and rise")
+        key = (corner, float(rise.group(1)))
+        if key in cells:
+            raise ValueError(f"two runs for {corner} at {rise.group(1)} s")
+        cells[key] = ambient_cell(log.read_text())
+    rises = sorted({rise for _, rise in cells})
+    if not rises:
+        raise ValueError(f"no ambient runs in {folder}")
+    rows = []
+    for rise in rises:
+        row = [f"{rise * 1e6:g}"]
+        for corner in corners:
+            if (corner, rise) not in cells:
+                raise ValueError(f"no ambient run for {corner} at {rise:g} s")
+            row.append(cells[(corner, rise)])
+        rows.append(row)
+    return rows
+
+
 # ---- Output --------------------------------------------------------------------
 
 def list_table(header, rows, widths=None):
@@ -232,8 +273,15 @@ CHARACTERISTICS = ["Parameter", "Limit", "Worst", "Typical", "Best", "Unit", "So
 
 
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--ambient":
+        sheet, folder = Path(argv[2]), Path(argv[3])
+        corners = ["tt", "ss_cold", "ff_hot"]
+        table = list_table(["Rise (us)"] + [f"{corner}" for corner in corners],
+                           ambient_table(folder / "spec" / "ambient", corners))
+        sheet.write_text(splice(sheet.read_text(), "ambient", table))
+        return
     if len(argv) != 3:
-        raise SystemExit("usage: python3 -m prolux.datasheet DATASHEET SIGNOFF_BUILD")
+        raise SystemExit("usage: python3 -m prolux.datasheet [--ambient] DATASHEET FOLDER")
     sheet, build = Path(argv[1]), Path(argv[2])
     text = sheet.read_text()
 

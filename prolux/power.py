@@ -59,11 +59,13 @@ def average_power(time, current, volts, start, stop):
     return -volts * time_average(time, current, start, stop)
 
 
-def edge_points(time, values, low, high):
+def edge_points(time, values, low, high, shortest=1e-9):
     """A logic record rebuilt from its edges, two PWL points an edge.
 
     Each crossing of the mid level becomes a ramp between the rails that
-    passes the crossing with the record's own 10 to 90 % slope. A replay
+    passes the crossing with the record's own 10 to 90 % slope, taken
+    between the neighbouring crossings. An edge that never reaches 10 or 90 %
+    there (a glitch, or the supply ramp) gets the shortest ramp. A replay
     built from every recorded point makes ngspice take a time point at each
     of them."""
     check_record(time, values)
@@ -75,24 +77,26 @@ def edge_points(time, values, low, high):
     rise10, fall10 = waveform.crossings(time, values, low + 0.1 * swing)
     rise90, fall90 = waveform.crossings(time, values, low + 0.9 * swing)
     edges = sorted([(when, 1) for when in rising] + [(when, 0) for when in falling])
+    bounds = [time[0]] + [when for when, _ in edges] + [time[-1]]
 
-    def span(when, starts, ends):
-        start = max((t for t in starts if t <= when), default=None)
-        end = min((t for t in ends if t >= when), default=None)
+    def span(index, starts, ends):
+        when, before, after = bounds[index + 1], bounds[index], bounds[index + 2]
+        start = max((t for t in starts if before <= t <= when), default=None)
+        end = min((t for t in ends if when <= t <= after), default=None)
         if start is None or end is None:
-            return 0.0
-        return (end - start) / 0.8
+            return shortest
+        return max((end - start) / 0.8, shortest)
 
     level = 1 if values[0] >= middle else 0
     points = [(time[0], high if level else low)]
-    for when, new in edges:
+    for index, (when, new) in enumerate(edges):
         if new == level:
             raise ValueError(f"two {'rising' if new else 'falling'} edges in a row at {when:.4e} s")
         if new:
-            duration = span(when, rise10, rise90)
+            duration = span(index, rise10, rise90)
         else:
-            duration = span(when, fall90, fall10)
-        start = max(when - duration / 2, points[-1][0])
+            duration = span(index, fall90, fall10)
+        start = max(when - duration / 2, points[-1][0] + 1e-12)
         end = max(when + duration / 2, start + 1e-12)
         points += [(start, high if level else low), (end, high if new else low)]
         level = new

@@ -124,3 +124,34 @@ def test_power_table_fails_on_a_missing_or_wrong_share():
         datasheet.power_table(POWER_LOG.replace("tia_uw = 4.373\n", ""))
     with pytest.raises(ValueError):
         datasheet.power_table(POWER_LOG.replace("tia_uw = 4.373", "tia_uw = 8.746"))
+
+
+# ---- Ambient step ------------------------------------------------------------------
+
+def ambient_run(folder, name, text):
+    run = folder / name
+    run.mkdir()
+    (run / "command.log").write_text(text)
+
+
+def test_ambient_table_orders_rises_and_keeps_failures(tmp_path):
+    corners = ["tt", "ss_cold"]
+    ambient_run(tmp_path, "tt_ipeak_9e-07_rise_1e-06",
+                "first_frame_errors = 3\nsecond_frame_errors = 0\n")
+    ambient_run(tmp_path, "tt_ipeak_9e-07_rise_2e-05",
+                "first_frame_errors = 0\nsecond_frame_errors = 0\n")
+    ambient_run(tmp_path, "ss_cold_ipeak_9e-07_rise_1e-06",
+                "first_frame_errors = 40\nsecond_frame_errors = 18\n")
+    ambient_run(tmp_path, "ss_cold_ipeak_9e-07_rise_2e-05", "ambient: ngspice exited 1\n")
+    rows = datasheet.ambient_table(tmp_path, corners)
+    assert rows == [["1", "3 / decoded", "40 / lost (18 bits)"],
+                    ["20", "0 / decoded", "run failed"]]
+
+
+def test_ambient_table_needs_every_corner(tmp_path):
+    ambient_run(tmp_path, "tt_ipeak_9e-07_rise_1e-06",
+                "first_frame_errors = 0\nsecond_frame_errors = 0\n")
+    with pytest.raises(ValueError):
+        datasheet.ambient_table(tmp_path, ["tt", "ss_cold"])
+    with pytest.raises(ValueError):
+        datasheet.ambient_table(tmp_path / "missing", ["tt"])

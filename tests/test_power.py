@@ -202,3 +202,14 @@ def test_a_garbled_record_fails():
         edge_points([0.0, 1e-9], [0.0, float("nan")], 0.0, 1.8)
     with pytest.raises(ValueError):
         edge_points([0.0, 1e-9], [0.0, 1.8], 1.8, 0.0)
+
+
+def test_an_edge_that_stops_short_gets_the_shortest_ramp():
+    # rises to 1.0 V only (above the middle, short of 90 %), then falls
+    time = [0.0, 10e-9, 20e-9, 30e-9, 40e-9, 50e-9]
+    values = [0.0, 1.0, 1.0, 0.0, 0.0, 0.0]
+    points = edge_points(time, values, 0.0, 1.8)
+    times = [t for t, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[2][0] - points[1][0] == pytest.approx(1e-9, abs=1e-12)
+    assert points[2][0] < 20e-9
