@@ -3,6 +3,7 @@
 # =============================================================================
 
 import subprocess
+from pathlib import Path
 
 from . import power, spice
 
@@ -54,6 +55,9 @@ def replay_deck(image, time, clock, data, vdd, stop, record):
     the receiver deck models, so a second deck gives the same result at a
     fraction of the cost. Bridges in the receiver deck doubled its time
     points. The deck must run in the image's folder."""
+    if not Path(image).is_file():
+        # ngspice hangs in the transient when d_cosim finds no image
+        raise spice.SimulationError(f"decoder image {image} is missing, so the decoder did not load")
     clock_points = power.edge_points(time, clock, 0.0, vdd)
     data_points = power.edge_points(time, data, 0.0, vdd)
     return f"""* decoder replay

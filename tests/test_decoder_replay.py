@@ -46,9 +46,7 @@ def test_replay_in_a_folder_with_capitals_decodes(tmp_path):
 
 
 def test_replay_without_its_image_fails(tmp_path):
-    # ngspice sometimes hangs after it fails to open the image, so a short
-    # time-out stands in for its exit
-    with pytest.raises(spice.SimulationError, match="did not load|timed out"):
+    with pytest.raises(spice.SimulationError, match="did not load"):
         replay(tmp_path, timeout=60)
 
 
