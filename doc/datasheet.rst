@@ -119,6 +119,11 @@ rst_n must be driven by the mote's power-on reset only. The hard reset that
 frame_start requests must never be routed back to rst_n, because the decoder
 has to keep receiving the frame while the mote restarts.
 
+Only frame_end marks a frame as whole. A frame cut in the middle of a byte
+can strobe one wrong byte with byte_valid before the invalid symbol raises
+code_error, so the mote must hold received bytes until frame_end and drop
+them on code_error.
+
 5 Operation
 ===========
 
@@ -141,7 +146,7 @@ time launches nothing. rx_clk falls about 2 t_d after the launch, and the
 decoder takes rx_data on that falling edge.
 
 The receiver is ready once its bias has settled, which takes at most 20 us
-after the supply ramp (section 6).
+after the supply ramp (section 6). START_TEXT
 
 6 Electrical characteristics
 ============================

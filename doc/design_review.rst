@@ -239,3 +239,115 @@ unless another configuration is named.
      - minor
      - Booked in the plan's power budget.
      - active_power at tt.
+
+4. Review of the drawn core
+===========================
+
+The landing that met the whole specification on the drawn core was reviewed
+on its netlists, layouts, extracted netlists, model and logic. The whole
+sign-off was repeated on a clean clone, and outside CI the receiver was run
+on held-out light patterns, supply events, an ambient step and seeded noise,
+and Magic's antenna check was run on the drawn blocks. The plan was revised
+in its section 9. No limit was eased.
+
+The table below gives each finding with the fix that was built and the run
+or test that now covers it. A run named here is a bench of
+``signoff/prolux.toml`` unless another configuration is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The dark offset was met by 0.038 mV at the mean less 3 sigma of 30
+       samples. It was the difference of two copies near 62 and 52 nA whose
+       diodes sat in two other blocks, and stage 2's mirror units had no
+       dummies, so a 1 % systematic error in one copy moved the offset by
+       0.38 mV.
+     - critical
+     - FIX17
+     - COVER17
+   * - 18
+     - The bias core started only from the supply's slope. After a
+       brown-out to 0.7 V it settled in 23.0 to 34.5 us, a supply resting
+       at 1.0 V left the core off at ss_cold with the line biases held on,
+       and bias_startup counted from time zero.
+     - major
+     - FIX18
+     - COVER18
+   * - 19
+     - Magic's antenna check found the trim switch gates at ratios of 1516
+       and 761 on met3 against the kit's 400. signoff runs no antenna rules.
+     - major
+     - FIX19
+     - COVER19
+   * - 20
+     - Nothing shielded the core from the light that programs the mote. A
+       line stage's n-well collects 3 to 10 nA at the photodiode's current
+       density, and the junctions on s2_in 0.6 to 2 nA.
+     - major
+     - FIX20
+     - COVER20
+   * - 21
+     - Twelve 34 fF MIM capacitors sat on the flip-flops' latch nodes only
+       for the simulator's charge tolerance.
+     - minor
+     - FIX21
+     - COVER21
+   * - 22
+     - The frame bench passed when the decoder never loaded. ngspice
+       lowercases the .model line, so in a run folder whose path held
+       capitals the replay ran with no decoder, and no row judged the
+       decoded bytes.
+     - critical
+     - The image is named relative to the run folder and must be
+       lowercase. The decoder drives a constant-high bit, and a replay
+       whose log reports a mismatched co-simulator, whose image is
+       missing or whose constant bit stays low fails. The frame's figure
+       adds the decoded bytes' bit errors (8 for a missing or extra byte)
+       and one for each missing frame_start or frame_end and for
+       code_error.
+     - frame rows at every corner; tests/test_decoder_replay.py (a folder
+       whose path holds capitals decodes, a missing image fails) and
+       tests/test_biterrors.py.
+   * - 23
+     - The power bench took 584 CPU seconds against its 15-minute
+       time-out, and ended with no value on a loaded machine. The logic
+       replay was a PWL of every recorded time point.
+     - major
+     - The replay is driven by two points an edge of rx_clk and rx_data,
+       and the logic deck runs at a 1 us step and reltol 1e-3.
+     - active_power at tt; its CPU time is given below the table.
+   * - 24
+     - 2 uA of ambient rising in 1 us in the middle of the frame held
+       rx_pulse high for 4.64 us at tt, and the frame ended with
+       code_error. No row covered a changing ambient.
+     - major
+     - The tolerance is measured and published, with the next frame
+       decoded after each step.
+     - ``make ambient`` (rises of 1, 5, 20 and 100 us at every corner),
+       tabled in the datasheet.
+   * - 25
+     - The model computed the coupling from tia_out alone and fitted a
+       gain of 1.03 to 1.055. Its document said that short pulses are
+       dropped, which holds only at ff_hot, and the logic bench drove trim
+       code 3 where the tt search picks 4.
+     - minor
+     - The coupling is fitted with stage 2's own loop (the model's
+       COUPLING_GAIN, held at 1 or less, and FEEDBACK_TAU_NS). The model
+       document says what the model does with short pulses, and the logic
+       bench takes its code from the trim search on the model's tt
+       parameters.
+     - model_agreement at every corner; the parameter print of the model
+       benches (coupling_free_gain).
+   * - 26
+     - The trim sat at the ends of its range (code 7 at ff_hot and with low
+       passives, codes 1 and 2 with high passives).
+     - minor
+     - FIX26
+     - COVER26

@@ -89,8 +89,8 @@ Parameter               Unit   Default  Source
 STEP_NS                 ns     10       model step, a whole number of ns
 TRANSIMPEDANCE_OHM      Ohm    71.6e3   front-end run, tia_out against the light
 TIA_TAU_NS              ns     13.4     front-end run, tia_out against the light
-COUPLING_GAIN           1      1.03     front-end run, s2_in against tia_out
-HIGHPASS_TAU_NS         ns     2030     front-end run, s2_in against tia_out
+COUPLING_GAIN           1      0.97     front-end run, s2_in against tia_out and s2_out
+FEEDBACK_TAU_NS         ns     15800    front-end run, s2_in against tia_out and s2_out
 STAGE2_GAIN             1      6.81     front-end run, s2_out against s2_in where settled
 FALL_SLEW_V_PER_US      V/us   1.18     front-end run, pulse edges
 RISE_SLEW_V_PER_US      V/us   3.26     front-end run, pulse edges
@@ -173,8 +173,8 @@ Figure                   tt        ss_cold   ff_hot
 trim code                4         2         7
 Zt (kOhm)                71.6      75.7      64.2
 tau_t (ns)               13.4      17.7      12.1
-g                        1.031     1.055     0.999
-tau_c (us)               2.03      1.98      2.18
+g                        G_TT      G_SS      G_FF
+tau_f (us)               F_TT      F_SS      F_FF
 A2                       6.81      8.12      4.81
 V_off (mV)               9.09      11.64     5.12
 S_f (V/us)               1.18      1.91      2.59
@@ -201,9 +201,9 @@ frame, of the model against the transistor-level receiver. Both rows are met
 at every corner, against 0 bits and 40 ns.
 
 A coupling capacitor at one tenth of its value (tests/faults/stage2_cc_tenth.patch,
-drawn and schematic alike) gives tau_c of 0.24 us at tt. The model's ones
-then end after 0.60 us at most, and it decodes no byte of the payload
-(32768 errors, payload_model at tt on a patched copy).
+drawn and schematic alike) lowers g and shortens tau_f, so the model's long
+pulses droop and end early. The whole sign-off run applies it
+to a copy as a planted fault, and payload_model must fail there.
 
 6. Use in a mote simulation
 ===========================

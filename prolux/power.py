@@ -105,6 +105,28 @@ def edge_points(time, values, low, high, shortest=1e-9):
     return points
 
 
+def quiet_start(time, clock, target, level, guard=300e-9):
+    """The moment target itself, which must find the clock low and still.
+
+    A replay that starts there begins with its reset, so a clock edge close
+    to it would reach the logic half reset."""
+    check_record(time, clock)
+    if not time[0] <= target <= time[-1]:
+        raise ValueError(f"start {target:.4e} s lies outside the record")
+    rising, falling = waveform.crossings(time, clock, level)
+    near = [when for when in rising + falling if abs(when - target) < guard]
+    if near or value_at(time, clock, target) > level:
+        raise ValueError(f"the clock is not low and still at {target:.4e} s")
+    return target
+
+
+def shifted(time, values, start):
+    """The record from a start on, with the start as time zero."""
+    check_record(time, values)
+    kept = [(when - start, value) for when, value in zip(time, values) if when > start]
+    return [0.0] + [when for when, _ in kept], [value_at(time, values, start)] + [value for _, value in kept]
+
+
 def pwl_text(points, per_line=4):
     """PWL source values with continuation lines."""
     pairs = [f"{t:.9e} {v:.5e}" for t, v in points]

@@ -4,7 +4,7 @@
 
 import pytest
 
-from prolux import linecode
+from prolux import linecode, power
 from prolux.power import (average_power, decode_stream, edge_points, pwl_text,
                           sampled_bits, strobed_bytes, value_at)
 
@@ -213,3 +213,36 @@ def test_an_edge_that_stops_short_gets_the_shortest_ramp():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert points[2][0] - points[1][0] == pytest.approx(1e-9, abs=1e-12)
     assert points[2][0] < 20e-9
+
+
+# ---- Late start of the logic replay ---------------------------------------------
+
+CLOCK_TIME = [0.0, 1.0e-6, 1.001e-6, 2.0e-6, 2.001e-6, 4.0e-6]
+CLOCK_LEVEL = [0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
+
+
+def test_quiet_start_takes_a_low_and_still_clock():
+    assert power.quiet_start(CLOCK_TIME, CLOCK_LEVEL, 3.0e-6, 0.9) == 3.0e-6
+    assert power.quiet_start(CLOCK_TIME, CLOCK_LEVEL, 0.5e-6, 0.9) == 0.5e-6
+
+
+def test_quiet_start_refuses_a_high_clock_or_a_near_edge():
+    with pytest.raises(ValueError):
+        power.quiet_start(CLOCK_TIME, CLOCK_LEVEL, 1.5e-6, 0.9)
+    with pytest.raises(ValueError):
+        power.quiet_start(CLOCK_TIME, CLOCK_LEVEL, 0.9e-6, 0.9)
+    with pytest.raises(ValueError):
+        power.quiet_start(CLOCK_TIME, CLOCK_LEVEL, 2.1e-6, 0.9)
+    with pytest.raises(ValueError):
+        power.quiet_start(CLOCK_TIME, CLOCK_LEVEL, 5.0e-6, 0.9)
+
+
+def test_shifted_record_starts_at_zero_with_the_level_there():
+    time, values = power.shifted([0.0, 1e-6, 2e-6, 3e-6], [0.0, 1.0, 3.0, 3.0], 1.5e-6)
+    assert time == pytest.approx([0.0, 0.5e-6, 1.5e-6])
+    assert values == pytest.approx([2.0, 3.0, 3.0])
+
+
+def test_shifted_refuses_a_garbled_record():
+    with pytest.raises(ValueError):
+        power.shifted([0.0, 1e-6], [0.0], 0.5e-6)

@@ -13,9 +13,22 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__inv_1"
 OUTPUT_LOAD = "3f"
 
+# Device bypass skips the evaluation of devices whose voltages have not
+# moved. At tt it cuts the receiver run's CPU by a quarter and the logic's by
+# a fifth, and moves the receiver's power by 0.06 % and rx_clk's edges by up
+# to 4 ns, which the power bench can take and the timing benches cannot.
+BYPASS = "bypass=1"
+
 # The logic is idle between clock edges, and ngspice caps its step at the
-# print step, so a 10 ns step would cost four times the CPU for 1 % of power.
-LOGIC_STEP = "100n"
+# print step, so a fine step costs CPU and no accuracy (100 ns and 1 us give
+# 0.281 uW alike at tt). The kit cells keep the project's reltol of 1e-4,
+# because at 1e-3 the gate-level decoder misses every byte of the frame.
+LOGIC_STEP = "1u"
+
+# The logic deck starts one idle symbol ahead of the window with its reset,
+# so that it skips the supply ramp and the rest of the preamble.
+LOGIC_LEAD_BITS = 5
+RESET_HOLD = 100e-9
 LOGIC_OUTPUTS = (["frame_start"] + [f"byte{k}" for k in range(8)]
                  + ["byte_valid", "frame_end", "code_error"])
 
@@ -57,7 +70,7 @@ def receiver_run(corner, code, ipeak, pedestal):
     deck, starts, stop = receiver.deck(
         "power bench, receiver", corner, bits, ipeak, pedestal, code,
         control=f"wrdata receiver.txt v(rx_clk) v(rx_data) i(vdd) {meters}",
-        extra=f".save {meters}", top=metered_top(corner["dir"]))
+        extra=f".save {meters}\n.options {BYPASS}", top=metered_top(corner["dir"]))
     spice.run(deck, corner["dir"], "receiver")
     time, columns = spice.read_table(corner["dir"] / "receiver.txt", 3 + len(BLOCKS))
     clock, data, current = columns[:3]
@@ -99,13 +112,14 @@ def driver(name, source_points, node):
             f"x{name}_b {name}_inverted 0 0 vlogic vlogic {node} {DRIVER}\n")
 
 
-def logic_deck(corner, library, cells, time, clock, data, stop):
+def logic_deck(corner, library, cells, time, clock, data, begin, stop):
+    """The decoder from begin to stop, with begin as its time zero."""
     header = open(corner["header"]).read()
     vdd = corner["vdd"]
-    release = [(0.0, 0.0), (logic.RESET_RELEASE, 0.0),
-               (logic.RESET_RELEASE + 10e-9, vdd), (stop, vdd)]
-    clock_points = power.edge_points(time, clock, 0.0, vdd)
-    data_points = power.edge_points(time, data, 0.0, vdd)
+    stop = stop - begin
+    release = [(0.0, 0.0), (RESET_HOLD, 0.0), (RESET_HOLD + 10e-9, vdd), (stop, vdd)]
+    clock_points = power.edge_points(*power.shifted(time, clock, begin), 0.0, vdd)
+    data_points = power.edge_points(*power.shifted(time, data, begin), 0.0, vdd)
     loads = "".join(f"cload_{name} {name} 0 {OUTPUT_LOAD}\n" for name in LOGIC_OUTPUTS)
     saves = " ".join(f"v({name})" for name in LOGIC_OUTPUTS)
     return f"""* power bench, decoder as kit cells
@@ -124,6 +138,7 @@ vdrive  vdrive 0 {{vdd}}
 * decoder
 xdecoder rx_clk rx_data rst_n {' '.join(LOGIC_OUTPUTS)} vlogic 0 prolux_decoder
 {loads}
+.options {BYPASS}
 .save i(vlogic) {saves}
 .control
 tran {LOGIC_STEP} {stop:.4e} 0 {LOGIC_STEP}
@@ -161,15 +176,17 @@ def main():
     clock_edges = sum(1 for when in clock_rising if start <= when <= stop)
     if clock_edges == 0:
         raise spice.SimulationError("rx_clk has no edge in the window")
+    begin = power.quiet_start(time, clock, start - LOGIC_LEAD_BITS * linecode.BIT_PERIOD, level)
     expected = power.decode_stream(
-        power.sampled_bits(time, clock, data, level, after=logic.RESET_RELEASE))
+        power.sampled_bits(time, clock, data, level, after=begin + RESET_HOLD))
     if expected["starts"] == 0:
         raise spice.SimulationError("no start symbol in the received stream, "
                                     "so the logic was never exercised")
 
     library, cells = synthesise(folder)
-    spice.run(logic_deck(corner, library, cells, time, clock, data, stop), folder, "logic")
+    spice.run(logic_deck(corner, library, cells, time, clock, data, begin, stop), folder, "logic")
     logic_time, columns = spice.read_table(folder / "logic.txt", 1 + len(LOGIC_OUTPUTS))
+    logic_time = [when + begin for when in logic_time]
     traces = dict(zip(LOGIC_OUTPUTS, columns[1:]))
     digital = power.average_power(logic_time, columns[0], vdd, start, stop)
 
