@@ -24,6 +24,8 @@ LAYERS = {
     "met3":    (70, 20),
     "via3":    (70, 44),
     "met4":    (71, 20),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
     "lvtn":    (125, 44),
@@ -31,11 +33,12 @@ LAYERS = {
     "rpm":     (86, 20),
     "polyres": (66, 13),
     "capm":    (89, 44),
+    "diode":   (81, 23),
 }
 
 # Text and pin purposes of each routing layer
-LABEL = {"li": 5,  "met1": 5,  "met2": 5,  "met3": 5,  "met4": 5}
-PIN   = {"li": 16, "met1": 16, "met2": 16, "met3": 16, "met4": 16}
+LABEL = {"li": 5,  "met1": 5,  "met2": 5,  "met3": 5,  "met4": 5,  "met5": 5}
+PIN   = {"li": 16, "met1": 16, "met2": 16, "met3": 16, "met4": 16, "met5": 16}
 
 # ---- Rules -------------------------------------------------------------------
 
@@ -48,10 +51,12 @@ CUTS = {
     ("met1", "met2"): SimpleNamespace(layer="via",  size=0.15, space=0.17, below=0.085, above=0.085),
     ("met2", "met3"): SimpleNamespace(layer="via2", size=0.20, space=0.20, below=0.085, above=0.085),
     ("met3", "met4"): SimpleNamespace(layer="via3", size=0.20, space=0.20, below=0.09,  above=0.065),
+    ("met4", "met5"): SimpleNamespace(layer="via4", size=0.80, space=0.80, below=0.19,  above=0.31),
 }
-STACK     = ["li", "met1", "met2", "met3", "met4"]
-MIN_AREA  = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
-MIN_WIDTH = {"li": 0.17,   "met1": 0.14,  "met2": 0.14,   "met3": 0.30, "met4": 0.30}
+STACK     = ["li", "met1", "met2", "met3", "met4", "met5"]
+MIN_AREA  = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
+MIN_WIDTH = {"li": 0.17,   "met1": 0.14,  "met2": 0.14,   "met3": 0.30, "met4": 0.30, "met5": 1.6}
+MET5_SPACE = 1.6
 
 LICON              = 0.17     # square contact
 LICON_SPACE        = 0.17
@@ -472,3 +477,87 @@ def vertical(drawing, layer, x, y1, y2, width):
 
 def horizontal(drawing, layer, y, x1, x2, width):
     return drawing.rect(layer, box(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2))
+
+
+# =============================================================================
+# Antenna diodes, substrate rings and the light shield
+# =============================================================================
+
+DIODE_SIDE = 0.6
+
+
+def antenna_diode(drawing, cx, cy, side=DIODE_SIDE):
+    """sky130_fd_pr__diode_pw2nd_05v5 of side x side um centred at (cx, cy).
+
+    Its one licon comes up to a met1 pad, which is returned. The schematic
+    gives it area side**2 and a perimeter of 4 side."""
+    diff = box(cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
+    drawing.rect("diff", diff)
+    drawing.rect("diode", diff)
+    drawing.rect("nsdm", grow(diff, IMPLANT))
+    cut = box(cx - LICON / 2, cy - LICON / 2, cx + LICON / 2, cy + LICON / 2)
+    drawing.rect("licon", cut)
+    drawing.rect("li", grow(cut, LI_LICON))
+    drawing.rect("mcon", cut)
+    return metal(drawing, "met1", grow(cut, 0.06))
+
+
+def tap_ring(drawing, outer, width=0.5, sides="lrtb"):
+    """p-tap ring just inside outer, in tap and li only, so that met1 crosses it.
+
+    The bars abut at the corners without overlapping, because two tap boxes
+    that overlap place two interleaved licon arrays. sides picks the bars
+    (left, right, top, bottom); a missing bar is left to the caller."""
+    inner = grow(outer, -width)
+    bars = {"b": box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "t": box(outer.left, inner.top, outer.right, outer.top),
+            "l": box(outer.left, inner.bottom if "b" in sides else outer.bottom,
+                     inner.left, inner.top if "t" in sides else outer.top),
+            "r": box(inner.right, inner.bottom if "b" in sides else outer.bottom,
+                     outer.right, inner.top if "t" in sides else outer.top)}
+    for side in sides:
+        bar = bars[side]
+        drawing.rect("tap", bar)
+        drawing.rect("psdm", grow(bar, IMPLANT))
+        drawing.cuts("licon", bar, LICON, LICON + LICON_SPACE, LICON_TAP)
+
+        # li reaches into the caller's bar where one is left out, so that
+        # the two li boxes merge instead of facing each other too closely
+        reach = 2 * LI_LICON + LICON if side in "lr" else 0
+        drawing.rect("li", box(bar.left, bar.bottom - (0 if "b" in sides else reach),
+                               bar.right, bar.top + (0 if "t" in sides else reach)))
+    return [bars[side] for side in sides]
+
+
+def light_shield(drawing, ties, bottom="met4", clearance=0.8):
+    """met5 over the whole cell, held at vss through via stacks on ties.
+
+    ties are vss boxes on layer bottom, each at least 1.42 um square. Every
+    pin is left open with clearance around it, holes closer than met5's
+    spacing are merged, and slivers narrower than its width are dropped, as
+    are islands that no tie holds. Returns the sheet as a region in dbu."""
+    layout, cell = drawing.layout, drawing.cell
+    dbu = layout.dbu
+    for tie in ties:
+        via(drawing, tie, bottom, "met5")
+
+    holes = db.Region()
+    for name, purpose in PIN.items():
+        index = layout.find_layer(LAYERS[name][0], purpose)
+        if index is not None:
+            holes += db.Region(cell.begin_shapes_rec(index))
+    half = round(MET5_SPACE / 2 / dbu)
+    holes = holes.sized(round(clearance / dbu)).sized(half).sized(-half)
+
+    cuts = db.Region(cell.begin_shapes_rec(drawing.layer("via4")))
+    if cuts.is_empty():
+        raise ValueError("light shield without a tie")
+    sheet = db.Region(cell.bbox()) - holes
+    sheet = sheet.sized(-half).sized(half).interacting(cuts)
+
+    # every via4 still enclosed as the rules ask
+    enclosure = round(CUTS[("met4", "met5")].above / dbu)
+    if not (cuts.sized(enclosure) - sheet).is_empty():
+        raise ValueError("a pin hole cuts into a light shield tie")
+    cell.shapes(drawing.layer("met5")).insert(sheet)
+    return sheet
