@@ -9,7 +9,7 @@ LOGIC   := build/logic
 LAYOUT  := build/layout
 FLOW    := build/flow
 
-.PHONY: all frame offset-band curves datasheet test check synth logic flow layout layout-png clean
+.PHONY: all frame offset-band curves datasheet test check synth logic flow layout layout-png antenna clean
 
 all: synth
 
@@ -79,7 +79,13 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test synth layout
+# signoff runs no antenna rules, so Magic's own check stands in on every
+# drawn block and fails on any violation.
+antenna: layout
+	$(PYTHON) -m prolux.antenna build/antenna $(LAYOUT)/prolux_tia.gds \
+	  $(LAYOUT)/prolux_stage2.gds $(LAYOUT)/prolux_delay.gds
+
+check: test synth layout antenna
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from types import SimpleNamespace  # noqa: E402
 
-from sky130 import (Drawing, box, mim, mosfet, pin, poly_contact, single, tap,  # noqa: E402
-                    turned, via, via1, vertical, horizontal)
+from sky130 import (Drawing, antenna_diode, box, light_shield, mim, mosfet, pin,  # noqa: E402
+                    poly_contact, single, tap, turned, via, via1, vertical, horizontal)
 
 # ---- Floorplan -----------------------------------------------------------------
 
@@ -41,6 +41,13 @@ CAP_SIZE   = 4.0
 TRIM_BUS   = {"trim0": 1.2, "trim1": 1.8, "trim2": 2.4}
 TRIM_Y     = {"trim0": 30.8, "trim1": 31.65, "trim2": 32.5}
 TOP_RAIL   = (33.1, 33.7)
+
+# Antenna diodes of the trim lines, left of the MIM array
+TRIM_DIODE_X = {"trim0": 5.5, "trim1": 7.0, "trim2": 8.5}
+TRIM_DIODE_Y = 27.5
+
+# Light shield ties, met4 pads on the vss spine
+SHIELD_TIE = 1.6
 
 # Flip-flop band
 BAND_N_BOTTOM = -23.14
@@ -520,6 +527,8 @@ def draw():
 
     # ---- Supplies --------------------------------------------------------------
 
+    drawing.rect("met4", box(VSS_SPINE[0], BOTTOM, VSS_SPINE[1], TOP))
+    drawing.rect("met4", box(VDD_SPINE[0], BOTTOM, VDD_SPINE[1], TOP))
     drawing.rect("met1", box(VDD_SPINE[0], VDD_RAIL[0], line_right, VDD_RAIL[1]))
     spine_tap(drawing, VDD_SPINE, *VDD_RAIL)
     for rail, right in ((TOP_RAIL, line_right + 0.5), (MID_RAIL, RIGHT), (BOTTOM_STRAP, RIGHT)):
@@ -530,16 +539,33 @@ def draw():
 
     drawing.rect("met3", box(0.0, VBPD_Y - 0.2, slice_x(12) + 4.2, VBPD_Y + 0.2))
     drawing.rect("met3", box(0.0, VBND_Y - 0.2, slice_x(12) + 4.2, VBND_Y + 0.2))
+
+    # Each trim line ends at its last switch, and a diode beside its pin
+    # holds the switch gates, because the line is the only thing on them.
     for name, y in TRIM_Y.items():
-        drawing.rect("met3", box(0.0, y - 0.15, slice_x(7) + 3.0, y + 0.15))
+        end = max(slice_x(number) + TRIM_BUS[name] for number, plates in SWITCHES.items()
+                  for gate, _ in plates.values() if gate == name)
+        drawing.rect("met3", box(0.0, y - 0.15, end + 0.3, y + 0.15))
         pin(drawing, "met3", box(0.0, y - 0.15, 0.9, y + 0.15), name)
+        x = TRIM_DIODE_X[name]
+        antenna_diode(drawing, x, TRIM_DIODE_Y)
+        vertical(drawing, "met1", x, TRIM_DIODE_Y, y, 0.26)
+        via(drawing, box(x - 0.2, y - 0.2, x + 0.2, y + 0.2), "met1", "met3")
 
     # ---- Ports -----------------------------------------------------------------
 
     pin(drawing, "met3", box(0.0, VBPD_Y - 0.2, 0.9, VBPD_Y + 0.2), "vbpd")
     pin(drawing, "met3", box(0.0, VBND_Y - 0.2, 0.9, VBND_Y + 0.2), "vbnd")
-    pin(drawing, "met4", box(VSS_SPINE[0], BOTTOM, VSS_SPINE[1], TOP), "vss")
-    pin(drawing, "met4", box(VDD_SPINE[0], BOTTOM, VDD_SPINE[1], TOP), "vdd")
+    pin(drawing, "met4", box(VSS_SPINE[0], TOP - 0.9, VSS_SPINE[1], TOP), "vss")
+    pin(drawing, "met4", box(VDD_SPINE[0], TOP - 0.9, VDD_SPINE[1], TOP), "vdd")
+
+    # ---- Light shield ----------------------------------------------------------
+
+    # met4 pads on the vss spine carry the sheet's ties, clear of the vdd spine.
+    centre = sum(VSS_SPINE) / 2 - 0.2
+    ties = [box(centre - SHIELD_TIE / 2, y, centre + SHIELD_TIE / 2, y + SHIELD_TIE)
+            for y in (-18.0, VBND_Y + 2.0, 2.0, 20.0)]
+    light_shield(drawing, ties)
     return drawing
 
 

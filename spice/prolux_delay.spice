@@ -156,6 +156,14 @@ xmt32   t3b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmt42   t4b2     trim2    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ 1 ns on one unit at ss_cold
 
+* antenna diodes beside the trim pins
+* The trim lines reach nothing but switch gates, and Magic found met3 ratios
+* of 1516 (trim0) and 761 (trim1) against the kit's 400 without them. trim2
+* gets one too, so the three lines load alike.
+xdt0    vss      trim0    sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4 $ 0.6 um square
+xdt1    vss      trim1    sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4 $ 0.6 um square
+xdt2    vss      trim2    sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4 $ 0.6 um square
+
 * ---- Clock buffer ------------------------------------------------------------
 
 xmcp    c5       g5       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
