@@ -873,3 +873,80 @@ settling 13 us after the supply ramp. At every corner the pulses rose within
 a few ns of their steady timing only from the fifth or sixth. The run
 now sends eight idle pulses and fits from the seventh, and the rise fit at
 ff_hot is 2.5 ns rms.
+
+1.56 Trim lines over the antenna limit
+--------------------------------------
+
+Magic's antenna check on the drawn delay line found met3 ratios of 1516 on
+trim0 and 761 on trim1 against the kit's limit of 400. Each trim line ran as
+met3 across the whole capacitor array to its pin and reached nothing but the
+gates of its switches. Every trim line now stops at its last switch and
+carries a sky130_fd_pr__diode_pw2nd_05v5 of 0.6 um square beside its pin, in
+the schematic and the layout alike. ``make antenna`` runs the same check on
+the three drawn blocks and found 0 violations after the change (the TIA and
+stage 2 had none before it).
+
+1.57 Shield capacitance moved the trim code
+-------------------------------------------
+
+With met5 over the delay line, the extracted timing nodes gained enough
+capacitance to the sheet that the trim search at tt chose code 3 (1037.8 ns)
+instead of code 4 (1038.3 ns). Both runs were ``make frame`` at tt on the
+extracted blocks, with 0 bit errors. The trim absorbs the shift at tt, but
+it moves the code toward code 0, where the corners with high passives already
+sit at codes 1 and 2. Only tt was run.
+
+1.58 Photocurrent on unshielded junctions
+-----------------------------------------
+
+Without met5, light reaches every junction of the core at the photodiode's
+own density. To size that effect, the sampling bench was run once at tt,
+with 0.9 uA peak and a 2 uA pedestal, on the extracted TIA, stage 2 and delay
+line, with a current copied from the photodiode's current and scaled by
+junction area over the photodiode's 2510 um2 (0.36 nA per um2 at the peak
+and 0.8 nA per um2 at the pedestal). The current was placed on the largest
+junction of each timing node (d1 to d4, 0.12 um2 each), of s2_in (0.58 um2)
+and of vbnd, the delay reference's slow node (0.58 um2), once drawn out of
+each node as an n+ junction and once driven into it as a p+ junction.
+
+The figures of those runs are listed below.
+
+=================  ==========  =============  ============  ===============
+Run                t_d (ns)    widest 0 (ns)  narrowest 1   margin (ns)
+                                              (ns)
+=================  ==========  =============  ============  ===============
+no current         1042.8      566.6          1425.5        382.7
+out of each node   1043.5      563.1          1423.7        380.3
+into each node     1042.2      569.9          1427.1        385.0
+=================  ==========  =============  ============  ===============
+
+The margin moves by about 2.4 ns of 383 ns, so the shield is not needed for
+these nodes at this light. Note that only the largest junction of each node
+was lit, the slicing sweep of the bench runs at DC without light and so does
+not see the currents, and the injected deck is not kept in the project.
+
+1.59 Latch capacitors kept for the CPU budget
+---------------------------------------------
+
+The twelve 34 fF latch capacitors of entry 1.17 were removed from the
+flip-flops of the delay line, in the schematic and the layout, and the charge
+tolerance was set in the configuration's spice options instead. The latch
+nodes then carry 6 to 15 fF of extracted wiring each. One ``make frame`` run
+at tt on the extracted blocks was timed with ``/usr/bin/time -v`` in each
+case, and every run decoded the frame with 0 bit errors.
+
+The CPU times are listed below.
+
+===============================  ===============  ==========
+Latch nodes                      CPU time (s)     Trim code
+===============================  ===============  ==========
+34 fF MIM units, default chgtol  195.5            3
+no MIM, chgtol 1e-16             341.5            3
+no MIM, chgtol 1e-15             238.7            3
+===============================  ===============  ==========
+
+Neither tolerance holds the frame run at 3 CPU minutes, so the capacitors
+stay. Note that the run with the capacitors itself took 3.3 CPU minutes on
+this machine, against about 140 s in the datasheet's last whole run, while
+the same run on the layout before the met5 shield took 188.9 s. No corner
+other than tt was run without the capacitors.

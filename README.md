@@ -100,7 +100,7 @@ Netgen, KLayout, Python 3 with pytest and matplotlib, the SKY130 kit under
 
 ```
 make frame     # 40-bit frame at typical: bit errors and the decoded bytes
-make check     # unit tests, synthesis, layout, then signoff run on every configuration in signoff/
+make check     # unit tests, synthesis, layout, antenna check, then signoff run on every configuration in signoff/
 ```
 
 `signoff` is the project's sign-off tool and must be installed. Only a run
@@ -114,6 +114,7 @@ The other targets are listed below.
 |---|---|
 | `make synth` | the decoder as kit cells in build/logic |
 | `make layout` | draws the TIA, stage 2 and the delay line into build/layout, with the Python that carries the klayout module (`$PYTHON_EXE`) |
+| `make antenna` | Magic's antenna check on the three drawn blocks in build/antenna, failing on any violation (signoff runs no antenna rules) |
 | `make logic` | the decoder's self-checking testbench on the receiver model and its reset test, RTL and kit-cell netlist, in build/logic/bench |
 | `make flow` | the decoder through the stock OpenROAD flow into build/flow |
 | `make curves` | t_d over temperature and supply and the received widths over light, then the datasheet's curves |
