@@ -900,14 +900,15 @@ sit at codes 1 and 2. Only tt was run.
 -----------------------------------------
 
 Without met5, light reaches every junction of the core at the photodiode's
-own density. To size that effect, the sampling bench was run once at tt,
-with 0.9 uA peak and a 2 uA pedestal, on the extracted TIA, stage 2 and delay
+own density. To size that effect, the sampling bench was run at tt, with
+0.9 uA peak and a 2 uA pedestal, on the extracted TIA, stage 2 and delay
 line, with a current copied from the photodiode's current and scaled by
 junction area over the photodiode's 2510 um2 (0.36 nA per um2 at the peak
 and 0.8 nA per um2 at the pedestal). The current was placed on the largest
 junction of each timing node (d1 to d4, 0.12 um2 each), of s2_in (0.58 um2)
 and of vbnd, the delay reference's slow node (0.58 um2), once drawn out of
-each node as an n+ junction and once driven into it as a p+ junction.
+each node as an n+ junction and once driven into it as a p+ junction,
+beside a run without the currents.
 
 The figures of those runs are listed below.
 
@@ -920,10 +921,11 @@ out of each node   1043.5      563.1          1423.7        380.3
 into each node     1042.2      569.9          1427.1        385.0
 =================  ==========  =============  ============  ===============
 
-The margin moves by about 2.4 ns of 383 ns, so the shield is not needed for
-these nodes at this light. Note that only the largest junction of each node
-was lit, the slicing sweep of the bench runs at DC without light and so does
-not see the currents, and the injected deck is not kept in the project.
+The margin moves by about 2.4 ns of 383 ns, so these nodes would move
+little without the shield at this light. Note that only the largest junction
+of each node was lit, and that the bench's slicing sweep runs at DC without
+light and so does not see the currents. The injected deck is not kept in
+the project.
 
 1.59 Latch capacitors kept for the CPU budget
 ---------------------------------------------
@@ -950,3 +952,33 @@ stay. Note that the run with the capacitors itself took 3.3 CPU minutes on
 this machine, against about 140 s in the datasheet's last whole run, while
 the same run on the layout before the met5 shield took 188.9 s. No corner
 other than tt was run without the capacitors.
+
+1.60 Trim codes after the shield
+--------------------------------
+
+Before the met5 shield, the trim search took code 7 at ff_hot, the last code
+of the range. With the shield on the extracted delay line, the trim search
+takes code 1 at ss_cold, code 3 at tt and code 6 at ff_hot, so the
+three sign-off corners keep a code to spare at each end with the present
+step, and the step was left as it is. The figures of those runs are listed
+below (``signoff sim`` of the drawn delay line's configuration, one corner a
+run, no mismatch).
+
+=================  ======  ==========  ============  =============
+Corner             Code    t_d at      Code step     Delay line
+                           code (ns)   (ns)          margin (ns)
+=================  ======  ==========  ============  =============
+ss_cold            1       1043.6      about 117     383.4
+tt                 3       1037.8      about 90      not run
+ff_hot             6       1013.2      about 66      334.8
+ss_passive_low     7       1003.7      about 64      393.6
+ff_passive_high    0       998.9       about 123     339.7
+=================  ======  ==========  ============  =============
+
+The tt row comes from the trim search of the ``make frame`` run with the
+latch capacitors in place. The two crossings of entry 1.40 still take the
+end codes. For them to keep a code to spare, the step would have to be
+about 1.7 times coarser (an estimate from the spread of these runs). The
+present array of equal 34 fF units cannot give that without removing most
+of the base capacitance and rescaling the reference resistors, and that
+redesign was not made or simulated.
