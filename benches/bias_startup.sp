@@ -29,6 +29,10 @@ xproben nline xrx.vbnd 0    0    sky130_fd_pr__nfet_01v8 w=1 l=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 vproben vdd nline 0
 
+* Gear integration, because the trapezoidal rule left a slowly decaying
+* error of about 9 % in the probe currents after the start-up transient.
+.option method=gear
+
 * ---- Settling -------------------------------------------------------------------
 
 * The core current is read as the voltage across its resistor, which is

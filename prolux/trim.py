@@ -11,7 +11,7 @@ CODES = range(8)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
-# The delay line reference starts from the bias kick, so the supply ramps
+# The delay line reference starts from the bias start path, so the supply ramps
 # from 0 and the first pulse waits for the line bias to settle.
 RAMP_TIME = 2e-6
 LAUNCH = 12e-6
