@@ -899,12 +899,13 @@ through two core NMOS units while vsw of the delay reference stays near
 ground, which is the reference's state with every branch off.
 
 The release point was read from a DC sweep of vbn with the core loop open
-(plain ngspice on the bias schematic, with one core NMOS unit on vbn as the
-current probe), against I_1 at the operating point of the closed core. The
-table below gives it at each corner.
+(plain ngspice on the bias schematic), as the current of one core NMOS unit
+on vbn with its drain at the supply where the start node falls through
+VDD/2, against the same unit's current at the operating point of the closed
+core. The table below gives it at each corner.
 
 ========  ==============  ================  ==========
-Corner    I_1 (nA)        Release (nA)      Fraction
+Corner    Running (nA)    Release (nA)      Fraction
 ========  ==============  ================  ==========
 tt        109.0           53.4              0.49
 ss_cold   86.9            43.6              0.50
