@@ -935,6 +935,12 @@ core runs. On the
 10 ms ramp the core follows the supply and is inside 5 % when the ramp ends,
 which the bench resolves to its 1 us step.
 
+At tt the power bench gives 12.732 uW of active power, 1.676 uW of it in
+the bias, whose supply meter reads 0.931 uA against 0.767 uA for the kick
+circuit on the same bench. The delay_line bench at tt still chooses code 4
+and gives t_d = 1039.4 ns (``signoff sim`` of power and delay_line, same
+netlists).
+
 1.57 Trapezoidal error in the line probes
 -----------------------------------------
 
