@@ -146,7 +146,15 @@ time launches nothing. rx_clk falls about 2 t_d after the launch, and the
 decoder takes rx_data on that falling edge.
 
 The receiver is ready once its bias has settled, which takes at most 20 us
-after the supply ramp (section 6). START_TEXT
+after the supply ramp (section 6). The bias core starts by a static path,
+not by the supply's slope. A copy of the core current is compared with a
+current set through resistors of the core's own kind, and the start pull
+stays on until the core reaches about half its running current (0.48 to
+0.50 of it at the three corners), then turns off. The core therefore starts
+from a ramp of any length, from a supply that rests at 1.0 V before it rises,
+and after a brown-out. The rows bias_brownout (0.7 V for 50 us, 1 us edges)
+and bias_slow_ramp (a 10 ms ramp) in section 6 count the settling of the
+core and both line currents from the end of the supply event.
 
 6 Electrical characteristics
 ============================
@@ -595,6 +603,19 @@ and pass DRC and LVS in their own sign-off configurations. The delay line's
 base and trim capacitors are identical 4 um MIM units in one orientation, and
 the reference's replica, diodes and followers sit in the same rows as the
 line's source units. The sizes of the drawn blocks are listed below.
+
+Every drawn block is covered by a met5 sheet tied to vss, with openings only
+at its pins, because the mote is lit through its die and every junction
+under the light collects photocurrent. The macro must stay covered in the
+mote's layout, by this shield or by the mote's own top metal, everywhere
+outside the photodiode. Without it, a line stage's n-well collects a few nA
+at the photodiode's current density against about 0.35 uA of ramp current.
+The TIA is ringed by a substrate tap returned to its own vss. Each trim line
+carries an antenna diode (sky130_fd_pr__diode_pw2nd_05v5) beside its pin, in
+the schematic and the layout alike, and Magic's antenna check (``make
+antenna``) reports no violation on the three drawn blocks. The mote's own
+routing to the trim pins adds to their antenna ratio and must be checked
+there.
 
 .. list-table::
    :header-rows: 1

@@ -35,20 +35,23 @@ def value_at(time, values, when):
 
 
 def time_average(time, values, start, stop):
-    """Mean of a record over a window, by trapezoids with interpolated ends."""
+    """Mean of a record over a window, from its integral by trapezoids.
+
+    The integral is taken between the record's own points and interpolated
+    linearly at the window's ends. A source current under the trapezoidal
+    rule alternates in sign from point to point about its mean, so
+    interpolating the current itself at an end inside a long step would add
+    half a step of that swing."""
     check_record(time, values)
     if not stop > start:
         raise ValueError("the window must end after it starts")
     if start < time[0] or stop > time[-1]:
         raise ValueError(f"window {start:.4e} to {stop:.4e} s is not inside the record")
 
-    points = [(start, value_at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, value_at(time, values, stop)))
-    area = 0.0
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        area += 0.5 * (v0 + v1) * (t1 - t0)
-    return area / (stop - start)
+    integral = [0.0]
+    for k in range(1, len(time)):
+        integral.append(integral[-1] + 0.5 * (values[k - 1] + values[k]) * (time[k] - time[k - 1]))
+    return (value_at(time, integral, stop) - value_at(time, integral, start)) / (stop - start)
 
 
 def average_power(time, current, volts, start, stop):

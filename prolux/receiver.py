@@ -75,6 +75,13 @@ def stream(payload_bits):
     return bits, len(settle)
 
 
+# Device bypass skips the evaluation of devices whose voltages have not
+# moved. At tt it cuts a frame run's CPU by a quarter, moves the receiver's
+# power by 0.06 % and rx_clk's edges by up to 4 ns, so the benches that count
+# bits or power take it and the timing benches do not.
+BYPASS = ".options bypass=1"
+
+
 def deck(title, corner, bits, ipeak, pedestal, code, control, extra="", top=None, ambient=None):
     """Receiver, photodiode model, supply ramp, light and trim ties. An
     ambient given as (time, current) points takes the pedestal's place."""

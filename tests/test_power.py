@@ -29,11 +29,21 @@ def test_pulse_inside_window():
     assert average_power(time, current, 2.0, 0.0, 4e-6) == pytest.approx(7e-6)
 
 
-def test_window_edges_are_interpolated():
-    time = [0.0, 2e-6]
-    current = [0.0, -4e-6]
-    # mean current from 1 us to 2 us is 3 uA
-    assert average_power(time, current, 1.0, 1e-6, 2e-6) == pytest.approx(3e-6)
+def test_window_edges_inside_steps():
+    time = [0.0, 1e-6, 2e-6, 3e-6]
+    current = [0.0, -2e-6, -4e-6, -6e-6]
+    # mean current of the ramp from 0.5 us to 2.5 us is 3 uA
+    assert average_power(time, current, 1.0, 0.5e-6, 2.5e-6) == pytest.approx(3e-6)
+    assert average_power(time, current, 1.0, 1e-6, 3e-6) == pytest.approx(4e-6)
+
+
+def test_trapezoidal_ringing_averages_out_at_any_window_edge():
+    # a 37 uA swing of alternate sign about a 1 uA draw, as a supply current
+    # shows under the trapezoidal rule
+    time = [k * 1e-6 for k in range(11)]
+    current = [-1e-6 + 37e-6 * (-1) ** k for k in range(11)]
+    for start, stop in [(0.5e-6, 9.5e-6), (0.2e-6, 7.9e-6), (1.7e-6, 4.1e-6)]:
+        assert average_power(time, current, 1.8, start, stop) == pytest.approx(1.8e-6)
 
 
 @pytest.mark.parametrize("time, current, start, stop", [

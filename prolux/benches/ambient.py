@@ -53,7 +53,7 @@ def main():
         raise spice.SimulationError("the ambient is still rising when the second frame starts")
     deck, starts, stop = receiver.deck(
         "ambient step bench", corner, bits, ipeak, 0.0, code,
-        control="wrdata outputs.txt v(rx_clk) v(rx_data)",
+        control="wrdata outputs.txt v(rx_clk) v(rx_data)", extra=receiver.BYPASS,
         ambient=ambient_points(ramp_start, rise))
     spice.run(deck, folder, "ambient")
 

@@ -19,7 +19,7 @@ def main():
     bits, first = receiver.stream(frame)
     deck, starts, stop = receiver.deck(
         "frame bench", corner, bits, ipeak, pedestal, code,
-        control="wrdata outputs.txt v(rx_clk) v(rx_data)")
+        control="wrdata outputs.txt v(rx_clk) v(rx_data)", extra=receiver.BYPASS)
     spice.run(deck, folder, "frame")
 
     time, (clock, data) = spice.read_table(folder / "outputs.txt", 2)

@@ -13,15 +13,10 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__inv_1"
 OUTPUT_LOAD = "3f"
 
-# Device bypass skips the evaluation of devices whose voltages have not
-# moved. At tt it cuts the receiver run's CPU by a quarter and the logic's by
-# a fifth, and moves the receiver's power by 0.06 % and rx_clk's edges by up
-# to 4 ns, which the power bench can take and the timing benches cannot.
-BYPASS = "bypass=1"
-
 # The logic is idle between clock edges, and ngspice caps its step at the
 # print step, so a fine step costs CPU and no accuracy (100 ns and 1 us give
-# 0.281 uW alike at tt). The kit cells keep the project's reltol of 1e-4,
+# 0.281 uW alike at tt), and bypass saves a fifth of its CPU for the same
+# figure. The kit cells keep the project's reltol of 1e-4,
 # because at 1e-3 the gate-level decoder misses every byte of the frame.
 LOGIC_STEP = "1u"
 
@@ -70,7 +65,7 @@ def receiver_run(corner, code, ipeak, pedestal):
     deck, starts, stop = receiver.deck(
         "power bench, receiver", corner, bits, ipeak, pedestal, code,
         control=f"wrdata receiver.txt v(rx_clk) v(rx_data) i(vdd) {meters}",
-        extra=f".save {meters}\n.options {BYPASS}", top=metered_top(corner["dir"]))
+        extra=f".save {meters}\n{receiver.BYPASS}", top=metered_top(corner["dir"]))
     spice.run(deck, corner["dir"], "receiver")
     time, columns = spice.read_table(corner["dir"] / "receiver.txt", 3 + len(BLOCKS))
     clock, data, current = columns[:3]
@@ -138,10 +133,10 @@ vdrive  vdrive 0 {{vdd}}
 * decoder
 xdecoder rx_clk rx_data rst_n {' '.join(LOGIC_OUTPUTS)} vlogic 0 prolux_decoder
 {loads}
-.options {BYPASS}
+{receiver.BYPASS}
 .save i(vlogic) {saves}
 .control
-tran {LOGIC_STEP} {stop:.4e} 0 {LOGIC_STEP}
+tran {LOGIC_STEP} {stop + 10e-9:.6e} 0 {LOGIC_STEP}
 wrdata logic.txt i(vlogic) {saves}
 .endc
 .end
@@ -186,9 +181,8 @@ def main():
     library, cells = synthesise(folder)
     spice.run(logic_deck(corner, library, cells, time, clock, data, begin, stop), folder, "logic")
     logic_time, columns = spice.read_table(folder / "logic.txt", 1 + len(LOGIC_OUTPUTS))
-    logic_time = [when + begin for when in logic_time]
     traces = dict(zip(LOGIC_OUTPUTS, columns[1:]))
-    digital = power.average_power(logic_time, columns[0], vdd, start, stop)
+    digital = power.average_power(logic_time, columns[0], vdd, start - begin, stop - begin)
 
     # gate-level outputs against the record
     starts_seen, _ = waveform.crossings(logic_time, traces["frame_start"], level)
