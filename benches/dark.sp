@@ -11,9 +11,12 @@ vs2     vdd_s2  0 dc {vdd} pwl(0 0 2u {vdd})
 vlim    vdd_lim 0 dc {vdd} pwl(0 0 2u {vdd})
 
 * The delay line's reference is taken alone from its schematic, because vbpd
-* exists only with its diode and a whole idle line slows the run.
-xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
-xref    vdd 0 vbpd vbnd vsw vswn prolux_delayref
+* exists only with its diode and a whole idle line slows the run. vline and
+* vcore meter the two unit currents sent to the stage 2 offset mirrors.
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn core_out prolux_bias
+xref    vdd 0 vbpd vbnd vsw vswn line_out prolux_delayref
+vline   line_out offset_line dc 0
+vcore   core_out offset_core dc 0
 .include $ROOT/spice/prolux_delayref.spice
 
 * ---- Photodiode, dark -----------------------------------------------------------
@@ -26,7 +29,7 @@ xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
 * inverter input against the loop exactly as a fast input step would, so
 * sweeping it finds the input that turns rx_pulse on.
 xtia    pd pd tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_fb s2_out vdd_s2 0 vbp vbn vbpd prolux_stage2
+xstage2 tia_out s2_in s2_fb s2_out vdd_s2 0 vbn offset_line offset_core prolux_stage2
 vstep   s2_in s2_fb dc 0 ac 1
 xlimit  s2_out rx_pulse vdd_lim 0 vbp vbn prolux_limiter
 
@@ -39,7 +42,7 @@ cdelay  rx_pulse 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(s2_in) v(s2_out) v(rx_pulse) i(vs2) i(vlim)
+save v(vdd) v(s2_in) v(s2_out) v(rx_pulse) i(vs2) i(vlim) i(vstep) i(vline) i(vcore)
 
 * ---- Idle level and currents ----------------------------------------------------
 
@@ -62,8 +65,12 @@ echo "limiter_ua = $&limiter_ua"
 * The operating point must agree with the settled transient, because the bias
 * has a zero-current solution that a plain .op can land in.
 op
-let s2_op_v = v(s2_in)
+let s2_op_v         = v(s2_in)
+let line_current_na = 1e9*i(vline)
+let core_current_na = 1e9*i(vcore)
 echo "s2_op_v = $&s2_op_v"
+echo "line_current_na = $&line_current_na"
+echo "core_current_na = $&core_current_na"
 let half = 0.5*v(vdd)
 set half_text = "$&half"
 dc vstep -0.1 0.3 1m
@@ -71,6 +78,7 @@ meas dc s2_rest     find v(s2_in)  at=0
 meas dc s2_out_rest find v(s2_out) at=0
 meas dc s2_flip     find v(s2_in)  when v(rx_pulse)=$half_text cross=1
 meas dc s2_out_flip find v(s2_out) when v(rx_pulse)=$half_text cross=1
+meas dc s2_fb_draw  find i(vstep)  at=0
 let offset_mv         = 1e3*(s2_flip - s2_rest)
 let limiter_offset_mv = 1e3*(s2_out_rest - s2_out_flip)
 let stage2_dc_gain    = limiter_offset_mv/offset_mv
@@ -78,6 +86,16 @@ set offset_text = "$&offset_mv"
 echo "offset_mv = $&offset_mv"
 echo "limiter_offset_mv = $&limiter_offset_mv"
 echo "stage2_dc_gain = $&stage2_dc_gain"
+
+* Split of the offset. I_off flows through R2 and the break source, and the
+* drop across R2 divided by 1 + A2 is its share at s2_in. The rest is the
+* trip point of stage 2 against the limiter's first stage.
+let offset_current_na = -1e9*s2_fb_draw
+let copy_offset_mv    = 1e3*(s2_out_rest - s2_rest)/(1 + stage2_dc_gain)
+let trip_offset_mv    = offset_mv - copy_offset_mv
+echo "offset_current_na = $&offset_current_na"
+echo "copy_offset_mv = $&copy_offset_mv"
+echo "trip_offset_mv = $&trip_offset_mv"
 
 * ---- Noise ----------------------------------------------------------------------
 

@@ -18,7 +18,9 @@ PITCH     = 7.0      # stage slice and timing MIM column
 ORIGIN    = 4.0      # slice 0, which carries the launch inverter
 VSS_SPINE = (1.0, 2.0)
 VDD_SPINE = (2.6, 3.6)
-RIGHT     = 97.5
+RIGHT     = 112.5
+UNIT_STEP = 3.5      # offset source units right of the reference
+OFFSET_Y  = 2.8
 BOTTOM    = -45.2
 TOP       = 33.9
 
@@ -143,10 +145,11 @@ def spine_tap(drawing, spine, y1, y2):
 # Delay stages
 # =============================================================================
 
-def unit(drawing, x):
+def unit(drawing, x, on_rail=True):
     """A vbpd unit as drawn in the line, source on the rail and gate on vbpd."""
     device = turned(drawing, lambda d: mosfet(d, "pfet_01v8_lvt", 2, 8, 1, 0, 0), 270, x + 0.545, SOURCE_TOP)
-    drawing.rect("met1", box(device.source.left, device.source.top - 0.1, device.source.right, VDD_RAIL[0] + 0.3))
+    if on_rail:
+        drawing.rect("met1", box(device.source.left, device.source.top - 0.1, device.source.right, VDD_RAIL[0] + 0.3))
     gate_x = device.gate.center().x
     via(drawing, box(gate_x - 0.2, VBPD_Y - 0.2, gate_x + 0.2, VBPD_Y + 0.2), "met1", "met3")
     return device
@@ -343,6 +346,28 @@ def reference(drawing):
     via1(drawing, tab_x, sum(TOP_RAIL) / 2)
 
 
+def offset_source(drawing):
+    """Four vbpd units right of the reference, two in series twice, out on offset_line."""
+    first = slice_x(13)
+    lower = [unit(drawing, first + UNIT_STEP * k) for k in (0, 2)]
+    upper = [unit(drawing, first + UNIT_STEP * k, on_rail=False) for k in (1, 3)]
+
+    # each lower drain across to its upper unit's source bar
+    for below, above in zip(lower, upper):
+        y = below.drain.center().y
+        x = above.source.center().x
+        drawing.rect("met2", box(below.drain.left, below.drain.bottom, x + 0.13, below.drain.top))
+        via1(drawing, x, y)
+
+    # upper drains down to offset_line and out at the right edge
+    for above in upper:
+        x = above.drain.center().x
+        vertical(drawing, "met2", x, OFFSET_Y - 0.15, above.drain.top, 0.32)
+    horizontal(drawing, "met2", OFFSET_Y, upper[0].drain.left, RIGHT, 0.3)
+    pin(drawing, "met2", box(RIGHT - 0.9, OFFSET_Y - 0.15, RIGHT, OFFSET_Y + 0.15), "offset_line")
+    return upper[-1].outline.right
+
+
 # =============================================================================
 # Timing capacitors and trim switches
 # =============================================================================
@@ -505,13 +530,18 @@ def draw():
         stage(drawing, number)
     clkn_x = clock_buffer(drawing)
     reference(drawing)
+    source_right = offset_source(drawing)
     capacitors(drawing)
     launch_x = launch_inverter(drawing)
     flipflops(drawing, launch_x, clkn_x)
 
     # ---- Wells and ties --------------------------------------------------------
 
-    line_right = slice_x(12) + 6.5
+    # The taps keep the old line's width plus a whole number of cut pitches,
+    # so that their contacts stay on the grid.
+    line_right = slice_x(12) + 23.5
+    if line_right < source_right + 0.5:
+        raise ValueError("the offset source units run past the well")
     drawing.rect("nwell", box(ORIGIN + 0.3, SOURCE_TOP - 8.58 - 0.18, line_right, VDD_RAIL[1] + 0.08))
     tap(drawing, "ntap", box(ORIGIN + 0.5, VDD_RAIL[0] + 0.075, line_right - 0.5, VDD_RAIL[1] - 0.075))
     tap(drawing, "ptap", box(5.0, MID_RAIL[0] + 0.075, RIGHT - 1.0, MID_RAIL[1] - 0.075))
@@ -528,7 +558,7 @@ def draw():
 
     # ---- Bias and trim lines ---------------------------------------------------
 
-    drawing.rect("met3", box(0.0, VBPD_Y - 0.2, slice_x(12) + 4.2, VBPD_Y + 0.2))
+    drawing.rect("met3", box(0.0, VBPD_Y - 0.2, source_right, VBPD_Y + 0.2))
     drawing.rect("met3", box(0.0, VBND_Y - 0.2, slice_x(12) + 4.2, VBND_Y + 0.2))
     for name, y in TRIM_Y.items():
         drawing.rect("met3", box(0.0, y - 0.15, slice_x(7) + 3.0, y + 0.15))

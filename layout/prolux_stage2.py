@@ -12,12 +12,12 @@ from sky130 import (SD, Drawing, box, mim, pin, poly_contact, res_high_po, singl
 
 # ---- Floorplan -----------------------------------------------------------------
 
-RIGHT      = 85.0
+RIGHT      = 97.0
 VSS_RAIL   = (0.0, 0.6)
 DIFF_Y     = 1.0       # bottom of every NMOS diff
 
 # Inverter row, one column per unit
-UNIT_X     = 41.4      # centre of unit 0
+UNIT_X     = 53.4      # centre of unit 0
 UNIT_PITCH = 2.8
 SOURCE_N   = 1.0       # vbn unit, diff bottom
 SWITCH_N   = 5.98      # switching NMOS, diff bottom
@@ -26,28 +26,32 @@ HELD_P     = 9.82      # held-on PMOS, diff top
 OUT_Y      = 7.5       # s2_out bus
 ROW_VDD    = (10.3, 10.9)
 
-# Columns between the offset generator and the inverter row
-SPINE_X    = 38.1      # s2_in
-HELD_X     = 39.0      # held-on gates to vss
-INPUT_X    = 39.9      # input gate contacts
+# Columns between the offset mirrors and the inverter row
+SPINE_X    = 50.1      # s2_in
+HELD_X     = 51.0      # held-on gates to vss
+INPUT_X    = 51.9      # input gate contacts
 
-# Offset generator
-COLUMN_X   = 2.5       # first PMOS and mirror column
+# Offset mirrors, one row each, units of w=2 l=8 on a 2.8 um pitch
+COLUMN_X   = 2.5       # first NMOS and PMOS column
 COLUMN     = 2.8
-TAIL_X     = 36.2      # first unit of the long NMOS chain
-TAIL_PITCH = 1.5
-TAIL_UNITS = 10
-TAIL_VSS_X = 37.25
-PMOS_TOP   = 20.3
-GEN_VDD    = (20.8, 21.4)
-VDD_X      = 18.6
-CONTACT_X  = 0.9
+CORE_X     = 31.1      # first column of the core current mirror
+NMOS_TRACK = (10.2, 10.8, 11.4, 12.0)
+PMOS_Y     = 13.2      # bottom of the PMOS diffs
+PMOS_TRACK = (22.4, 23.0)
+GEN_VDD    = (23.6, 24.2)
+RETURN_X   = 47.0      # core_return riser
+CORE_PIN_X = 45.5      # offset_core down to its pin
+VDD_X      = 48.5      # vdd riser to the inverter row
+EDGE_X     = 0.75      # left ties
+TRIM_X     = 27.0      # left end of the I_c / 24 units
+TRIM_Y     = (14.0, 16.4, 18.8)
+TRIM_TIE   = (20.9, 21.4)
 
 # Coupling capacitor and feedback resistor
 CC_SIZE    = 38.6
-CC_Y       = 24.0
-R2_X       = 43.3
-R2_Y       = 23.6
+CC_Y       = 25.6
+R2_X       = 55.3
+R2_Y       = 25.2
 R2_LENGTH  = 4768
 R2_SEGMENTS = 50
 
@@ -158,90 +162,177 @@ def inverters(drawing):
 
 
 # =============================================================================
-# Offset current generator
+# Offset mirrors
 # =============================================================================
 
-def offset_generator(drawing, vbn_rows):
-    columns = [COLUMN_X + COLUMN * k for k in range(6)]
+def mirror_row(drawing, kind, centres, bottom, terminals, links):
+    """One mirror row of identical units with a dummy at each end.
 
-    # I_p / 4 from vdd to om, top first, and I_c / 2 from vdd to s2_in
-    lvt, (_, om_top) = chain(drawing, "pfet_01v8_lvt", 2, 8, columns[0:4], PMOS_TOP - 8.58, True)
-    core, (_, core_out) = chain(drawing, "pfet_01v8", 2, 4, columns[4:6], PMOS_TOP - 4.58, True)
-    for device in (lvt[0], core[0]):
-        drawing.rect("met1", box(device.top.left, device.top.bottom, device.top.right, GEN_VDD[0] + 0.3))
-    drawing.rect("lvtn", box(columns[0] - 1.18, PMOS_TOP - 8.58 - 0.18, columns[3] + 1.18, PMOS_TOP + 0.18))
-    drawing.rect("psdm", box(columns[0] - 1.125, PMOS_TOP - 8.58 - 0.125, columns[5] + 1.125, PMOS_TOP + 0.125))
+    terminals gives each unit's (top, bottom) nets, links the pairs of
+    neighbours whose bottom strips are joined in series. The gates of the
+    inner units form one poly sheet, and each dummy gets a poly arm out to
+    the side given in terminals as ("dummy", side)."""
+    devices = [upright(drawing, kind, 2, 8, cx, bottom) for cx in centres]
+    gate_y = devices[0].gate_y
+    drawing.rect("poly", box(centres[1], gate_y[0], centres[-2], gate_y[1]))
+    for left, right in links:
+        drawing.rect("met1", devices[left].bottom + devices[right].bottom)
+    return devices, gate_y
 
-    # vbpd at the left edge
-    vbpd_y = 16.0
-    contact = gate_contact(drawing, CONTACT_X, vbpd_y, columns[0])
-    drawing.rect("met1", box(0.0, contact.bottom, contact.right, contact.top))
-    pin(drawing, "met1", box(0.0, contact.bottom, contact.right, contact.top), "vbpd")
 
-    # vbp below the gap of the core pair, up to met3 and down to the bottom edge
-    vbp_x = (columns[4] + columns[5]) / 2
-    vbp_y = 14.6
-    drawing.rect("poly", box(vbp_x - 0.15, vbp_y, vbp_x + 0.15, core[0].gate_y[0] + 0.1))
-    poly_contact(drawing, vbp_x, vbp_y)
-    via(drawing, box(vbp_x - 0.2, vbp_y - 0.2, vbp_x + 0.2, vbp_y + 0.2), "met1", "met3")
-    vertical(drawing, "met3", vbp_x, 0.0, vbp_y, 0.4)
-    pin(drawing, "met3", box(vbp_x - 0.2, 0.0, vbp_x + 0.2, 0.6), "vbp")
+def stub(drawing, strip, y):
+    """met1 from a strip's centre to a met2 track at y."""
+    x = strip.center().x
+    drawing.rect("met1", box(x - 0.13, min(strip.bottom, y - 0.16), x + 0.13, max(strip.top, y + 0.16)))
+    via1(drawing, x, y)
 
-    # mirror: om1 diode pair and om3 output pair, vss at the bottom
-    mirror, _ = chain(drawing, "nfet_01v8", 2, 8, columns[0:4], DIFF_Y, False)
-    for device in (mirror[1], mirror[2]):
+
+def dummy_tie(drawing, cx, gate_y, rail_y):
+    """Poly contact at cx on a dummy's gate arm, met1 on to the rail at rail_y."""
+    middle = sum(gate_y) / 2
+    contact = poly_contact(drawing, cx, middle)
+    vertical(drawing, "met1", cx, middle, rail_y, 0.3)
+    return contact
+
+
+def gap_contact(drawing, x, gate_y, track_y):
+    """Gate contact in the poly sheet between two units, met1 up to a track."""
+    middle = sum(gate_y) / 2
+    poly_contact(drawing, x, middle)
+    vertical(drawing, "met1", x, middle, track_y, 0.3)
+    via1(drawing, x, track_y)
+
+
+def offset_mirrors(drawing):
+    vss_y = sum(VSS_RAIL) / 2
+    vdd_y = sum(GEN_VDD) / 2
+    level = dict(zip(("vss", "middle", "gate", "s2_in"), NMOS_TRACK))
+
+    # ---- I_p / 4 mirror ------------------------------------------------------
+
+    # dummy, xmno1, xmno2, xmnd1 to xmnd4, xmno3, xmno4, dummy
+    line_x = [COLUMN_X + COLUMN * k for k in range(10)]
+    line, line_gate = mirror_row(drawing, "nfet_01v8", line_x, DIFF_Y, None,
+                                 [(1, 2), (3, 4), (5, 6), (7, 8)])
+    tops = {0: "vss", 1: "s2_in", 2: "middle", 3: "gate", 4: "vss", 5: "gate", 6: "vss",
+            7: "middle", 8: "vss", 9: "vss"}
+    for column, net in tops.items():
+        stub(drawing, line[column].top, level[net])
+    gap_contact(drawing, (line_x[4] + line_x[5]) / 2, line_gate, level["gate"])
+
+    # ---- Core current turned around ------------------------------------------
+
+    # dummy, xmcd1, xmco1, xmco2, xmcd2, dummy; every source on vss
+    core_x = [CORE_X + COLUMN * k for k in range(6)]
+    core, core_gate = mirror_row(drawing, "nfet_01v8", core_x, DIFF_Y, None, [])
+    for device in core:
         strip = device.bottom
         drawing.rect("met1", box(strip.left, VSS_RAIL[1] - 0.3, strip.right, strip.top))
-    drawing.rect("nsdm", box(columns[0] - 1.125, DIFF_Y - 0.125, columns[3] + 1.125, DIFF_Y + 8.58 + 0.125))
+    for device in (line[0], line[-1]):
+        strip = device.bottom
+        drawing.rect("met1", box(strip.left, VSS_RAIL[1] - 0.3, strip.right, strip.top))
+    tops = {0: "vss", 1: "middle", 2: "gate", 3: "gate", 4: "middle", 5: "vss"}
+    for column, net in tops.items():
+        stub(drawing, core[column].top, level[net])
+    gap_contact(drawing, (core_x[0] + core_x[1]) / 2 + COLUMN, core_gate, level["middle"])
 
-    # om: top of the lvt chain down to the diode and the mirror gates
-    om_x, jog_y = columns[0], 10.6
-    via1(drawing, om_top.center().x, om_top.center().y)
-    vertical(drawing, "met2", om_top.center().x, jog_y, om_top.center().y, 0.3)
-    horizontal(drawing, "met2", jog_y, om_x - 0.15, om_top.center().x + 0.15, 0.3)
-    diode = mirror[0].bottom.center()
-    via1(drawing, diode.x, diode.y)
-    vertical(drawing, "met2", om_x, diode.y, jog_y, 0.3)
-    om_gate_y = 5.3
-    gate_contact(drawing, CONTACT_X, om_gate_y, columns[0])
-    via1(drawing, CONTACT_X, om_gate_y)
-    horizontal(drawing, "met2", om_gate_y, CONTACT_X, om_x, 0.32)
+    # NMOS dummies: arms out to ties on vss
+    for cx, reach in ((EDGE_X, line_x[0]), ((line_x[-1] + core_x[0]) / 2, None),
+                      (core_x[-1] + 1.6, core_x[-1])):
+        if reach is None:
+            drawing.rect("poly", box(line_x[-1], line_gate[0], core_x[0], line_gate[0] + 0.3))
+            drawing.rect("poly", box(cx - 0.15, line_gate[0], cx + 0.15, sum(line_gate) / 2))
+        else:
+            drawing.rect("poly", box(min(cx, reach), sum(line_gate) / 2 - 0.15,
+                                     max(cx, reach), sum(line_gate) / 2 + 0.15))
+        dummy_tie(drawing, cx, line_gate, vss_y)
 
-    # I_c / 40, the long chain from s2_in (right) to vss (left)
-    tail_x = [TAIL_X - TAIL_PITCH * k for k in range(TAIL_UNITS)]
-    _, (tail_in, tail_vss) = chain(drawing, "nfet_01v8", 1, 16, tail_x, DIFF_Y, False)
-    drawing.rect("met1", box(tail_vss.left, VSS_RAIL[1] - 0.3, tail_vss.right, tail_vss.top))
-    drawing.rect("nsdm", box(tail_x[-1] - 0.625, DIFF_Y - 0.125, tail_x[0] + 0.625, DIFF_Y + 16.58 + 0.125))
+    # ---- NMOS tracks -----------------------------------------------------------
 
-    # vbn: the chain's sheet joins the inverter row's vbn gates in poly
-    drawing.rect("poly", box(tail_x[0], vbn_rows["vbn"][0], UNIT_X, vbn_rows["vbn"][1]))
+    horizontal(drawing, "met2", level["vss"], EDGE_X, core_x[-1] + 0.15, 0.3)
+    via1(drawing, EDGE_X, level["vss"])
+    vertical(drawing, "met1", EDGE_X, vss_y, level["vss"], 0.3)
+    horizontal(drawing, "met2", level["middle"], line_x[2] - 0.15, line_x[7] + 0.15, 0.3)
+    horizontal(drawing, "met2", level["gate"], 0.0, line_x[5] + 0.15, 0.3)
+    horizontal(drawing, "met2", level["s2_in"], line_x[1] - 0.15, SPINE_X + 0.15, 0.32)
+    pin(drawing, "met2", box(0.0, level["gate"] - 0.15, 0.6, level["gate"] + 0.15), "offset_line")
 
-    # The chain reaches beyond LU.2's 15 um from the rail's tie, so it gets a
-    # substrate tie of its own on top, on vss down its right side.
-    tie = tap(drawing, "ptap", box(tail_x[-1] - 0.5, 18.3, tail_x[0] + 0.5, 18.8))
-    drawing.rect("met1", box(TAIL_VSS_X - 0.15, VSS_RAIL[1] - 0.3, TAIL_VSS_X + 0.15, tie.top))
-    drawing.rect("met1", box(tie.left, tie.bottom, TAIL_VSS_X + 0.15, tie.top))
+    # offset_core on the middle level, down to the bottom edge in met3
+    offset_core = level["middle"]
+    horizontal(drawing, "met2", offset_core, core_x[1] - 0.15, CORE_PIN_X + 0.2, 0.3)
+    via(drawing, box(CORE_PIN_X - 0.2, offset_core - 0.2, CORE_PIN_X + 0.2, offset_core + 0.2), "met2", "met3")
+    vertical(drawing, "met3", CORE_PIN_X, 0.0, offset_core + 0.2, 0.4)
+    pin(drawing, "met3", box(CORE_PIN_X - 0.2, 0.0, CORE_PIN_X + 0.2, 0.6), "offset_core")
 
-    # s2_in: mirror output and chain at the bottom, core pair at the top
-    low_y = tail_in.center().y
-    out = mirror[3].bottom.center()
-    via1(drawing, out.x, low_y)
-    via1(drawing, tail_in.center().x, low_y)
-    horizontal(drawing, "met2", low_y, out.x - 0.13, SPINE_X + 0.15, 0.32)
-    high = core_out.center()
-    via1(drawing, high.x, high.y)
-    horizontal(drawing, "met2", high.y, high.x - 0.13, SPINE_X + 0.15, 0.32)
+    # core_return on the gate level, over to its riser
+    core_return = level["gate"]
+    horizontal(drawing, "met2", core_return, core_x[2] - 0.15, RETURN_X + 0.2, 0.3)
+    via(drawing, box(RETURN_X - 0.2, core_return - 0.2, RETURN_X + 0.2, core_return + 0.2), "met2", "met3")
+    drawing.rect("nsdm", box(line_x[0] - 1.125, DIFF_Y - 0.125, core_x[-1] + 1.125, DIFF_Y + 8.58 + 0.125))
 
-    # well, vdd rail and its link to the inverter row's rail
-    drawing.rect("nwell", box(0.2, PMOS_TOP - 8.58 - 0.3, columns[5] + 1.5, GEN_VDD[1] + 0.2))
+    # ---- I_c / 24 trim ----------------------------------------------------------
+
+    # Three w=1 l=16 units lie flat above the NMOS tracks, s2_in at the left
+    # end of the first and vss at the right end of the last.
+    trims = [single(drawing, "nfet_01v8", 1, 16, TRIM_X, y) for y in TRIM_Y]
+    drawing.rect("poly", box(trims[0].gate.left, trims[0].gate.bottom, trims[0].gate.right, trims[-1].gate.top))
+    drawing.rect("met1", trims[0].drain + trims[1].drain)
+    drawing.rect("met1", trims[1].source + trims[2].source)
+    first, last = trims[0].source, trims[-1].drain
+    stub(drawing, first, level["s2_in"])
+    tie = tap(drawing, "ptap", box(TRIM_X, TRIM_TIE[0], TRIM_X + 16.5, TRIM_TIE[1]))
+    x = last.right + 0.5
+    drawing.rect("met1", box(last.left, last.bottom, last.right, tie.top))
+    drawing.rect("met1", box(tie.left, tie.bottom, x + 0.15, tie.top))
+    vertical(drawing, "met1", x, level["vss"] - 0.16, tie.top, 0.3)
+    via1(drawing, x, level["vss"])
+    gate_x = (core_x[3] + core_x[4]) / 2
+    gate_y = (TRIM_Y[0] + 1 + TRIM_Y[1]) / 2
+    poly_contact(drawing, gate_x, gate_y)
+    vertical(drawing, "met1", gate_x, offset_core, gate_y, 0.3)
+    via1(drawing, gate_x, offset_core)
+    drawing.rect("nsdm", box(TRIM_X - 0.125, TRIM_Y[0] - 0.125, last.right + 0.4, TRIM_Y[-1] + 1.125))
+
+    # ---- I_c / 2 mirror --------------------------------------------------------
+
+    # dummy, xmpd1, xmpd2, xmpo1, xmpo2, xmpd3, xmpd4, dummy
+    pmos_x = [COLUMN_X + COLUMN * k for k in range(8)]
+    pmos, pmos_gate = mirror_row(drawing, "pfet_01v8", pmos_x, PMOS_Y, None, [(1, 2), (3, 4), (5, 6)])
+    for column in (0, 1, 3, 5, 7):
+        strip = pmos[column].top
+        drawing.rect("met1", box(strip.left, strip.bottom, strip.right, GEN_VDD[0] + 0.3))
+    for column in (2, 6):
+        stub(drawing, pmos[column].top, PMOS_TRACK[0])
+    stub(drawing, pmos[4].top, PMOS_TRACK[1])
+    gap_contact(drawing, (pmos_x[2] + pmos_x[3]) / 2, pmos_gate, PMOS_TRACK[0])
+
+    # PMOS dummies: arms out to ties that also take their lower strips to vdd
+    for device, cx in ((pmos[0], EDGE_X), (pmos[-1], pmos_x[-1] + 1.6)):
+        reach = device.bottom.center().x
+        drawing.rect("poly", box(min(cx, reach), sum(pmos_gate) / 2 - 0.15,
+                                 max(cx, reach), sum(pmos_gate) / 2 + 0.15))
+        dummy_tie(drawing, cx, pmos_gate, vdd_y)
+        strip = device.bottom
+        drawing.rect("met1", box(min(cx - 0.15, strip.left), strip.bottom, max(cx + 0.15, strip.right), strip.top))
+        vertical(drawing, "met1", cx, strip.bottom, vdd_y, 0.3)
+
+    # PMOS tracks: core_return to its riser, s2_in to the spine
+    horizontal(drawing, "met2", PMOS_TRACK[0], pmos_x[2] - 0.15, RETURN_X + 0.2, 0.3)
+    via(drawing, box(RETURN_X - 0.2, PMOS_TRACK[0] - 0.2, RETURN_X + 0.2, PMOS_TRACK[0] + 0.2), "met2", "met3")
+    vertical(drawing, "met3", RETURN_X, core_return - 0.2, PMOS_TRACK[0] + 0.2, 0.4)
+    horizontal(drawing, "met2", PMOS_TRACK[1], pmos_x[4] - 0.15, SPINE_X + 0.15, 0.32)
+    drawing.rect("psdm", box(pmos_x[0] - 1.125, PMOS_Y - 0.125, pmos_x[-1] + 1.125, PMOS_Y + 8.58 + 0.125))
+
+    # well, vdd rail and its riser down to the inverter row's rail
+    drawing.rect("nwell", box(0.2, PMOS_Y - 0.3, pmos_x[-1] + 2.2, GEN_VDD[1] + 0.2))
     drawing.rect("met1", box(0.0, GEN_VDD[0], VDD_X + 0.2, GEN_VDD[1]))
-    tap(drawing, "ntap", box(0.5, GEN_VDD[0] + 0.075, columns[5] + 1.3, GEN_VDD[1] - 0.075))
-    vertical(drawing, "met1", VDD_X, ROW_VDD[0] + 0.1, GEN_VDD[1], 0.3)
+    tap(drawing, "ntap", box(1.2, GEN_VDD[0] + 0.075, pmos_x[-1] + 1.8, GEN_VDD[1] - 0.075))
     row_y = sum(ROW_VDD) / 2
-    via(drawing, box(VDD_X - 0.2, row_y - 0.2, VDD_X + 0.2, row_y + 0.2), "met1", "met3")
+    via(drawing, box(VDD_X - 0.2, vdd_y - 0.2, VDD_X + 0.2, vdd_y + 0.2), "met1", "met3")
+    vertical(drawing, "met3", VDD_X, row_y - 0.2, vdd_y + 0.2, 0.4)
     via(drawing, box(UNIT_X - 0.9, row_y - 0.2, UNIT_X - 0.5, row_y + 0.2), "met1", "met3")
     horizontal(drawing, "met3", row_y, VDD_X - 0.2, UNIT_X - 0.5, 0.4)
-    pin(drawing, "met1", box(0.0, GEN_VDD[0], 0.9, GEN_VDD[1]), "vdd")
+    pin(drawing, "met1", box(0.0, GEN_VDD[0], 0.6, GEN_VDD[1]), "vdd")
 
 
 # =============================================================================
@@ -251,8 +342,8 @@ def offset_generator(drawing, vbn_rows):
 def draw():
     drawing = Drawing("prolux_stage2")
 
-    rows = inverters(drawing)
-    offset_generator(drawing, rows)
+    inverters(drawing)
+    offset_mirrors(drawing)
 
     # ---- Substrate rail ------------------------------------------------------
 
@@ -262,8 +353,8 @@ def draw():
 
     # ---- s2_in spine ---------------------------------------------------------
 
-    vertical(drawing, "met2", SPINE_X, 0.985, 23.3, 0.3)
-    pin(drawing, "met2", box(SPINE_X - 0.15, 22.6, SPINE_X + 0.15, 23.3), "s2_in")
+    vertical(drawing, "met2", SPINE_X, 0.985, PMOS_TRACK[1] + 0.16, 0.3)
+    pin(drawing, "met2", box(SPINE_X - 0.15, PMOS_TRACK[1] - 0.5, SPINE_X + 0.15, PMOS_TRACK[1] + 0.16), "s2_in")
 
     # ---- Coupling capacitor, bottom plate on tia_out -------------------------
 

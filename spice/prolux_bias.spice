@@ -2,7 +2,7 @@
 * prolux_bias.spice: constant-gm bias, start-up and delay reference resistors
 * ==============================================================================
 
-.subckt prolux_bias vdd vss vbp vbn vbpd vbnd vsw vswn
+.subckt prolux_bias vdd vss vbp vbn vbpd vbnd vsw vswn offset_core
 
 * ---- Constant-gm core ---------------------------------------------------------
 
@@ -78,5 +78,20 @@ xrn1    vswn     rn1      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 
 xrn2    rn1      rn2      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 xrn3    rn2      rn3      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
 xrn4    rn3      vss      vss      sky130_fd_pr__res_high_po w=0.35 l=635 $ R / 4
+
+* ---- Core current for the stage 2 offset ---------------------------------------
+
+* One unit of core current leaves on offset_core into the NMOS diode of the
+* offset mirror in stage 2. It is copied from vbp, whose two diode units match
+* better than the single vbn diode, through four vbp units, two in series
+* twice, because this copy's error goes straight into the slicing offset.
+xmo1    mo1      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ vbp unit
+xmo2    offset_core vbp   mo1      vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ vbp unit
+xmo3    mo3      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ vbp unit
+xmo4    offset_core vbp   mo3      vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ vbp unit
 
 .ends prolux_bias

@@ -5,7 +5,7 @@
 .include prolux_linestage.spice
 .include prolux_delayref.spice
 
-.subckt prolux_delay rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd vss vbpd vbnd vsw vswn
+.subckt prolux_delay rx_pulse rx_clk rx_data trim0 trim1 trim2 vdd vss vbpd vbnd vsw vswn offset_line
 
 * ---- Launch flip-flop ----------------------------------------------------------
 
@@ -84,8 +84,9 @@ xclls3  ls3      vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 34 fF, above th
 * ---- Current reference -------------------------------------------------------
 
 * The replica, the diodes and the followers that set I_p and I_n are placed
-* beside the line's source units. Their resistors are in prolux_bias.
-xref    vdd      vss      vbpd     vbnd vsw  vswn  prolux_delayref
+* beside the line's source units. Their resistors are in prolux_bias. The
+* reference also sends I_p out on offset_line to the offset mirror of stage 2.
+xref    vdd      vss      vbpd     vbnd vsw  vswn  offset_line prolux_delayref
 
 * ---- Delay line -------------------------------------------------------------------
 

@@ -4,7 +4,7 @@
 
 .include prolux_linestage.spice
 
-.subckt prolux_delayref vdd vss vbpd vbnd vsw vswn
+.subckt prolux_delayref vdd vss vbpd vbnd vsw vswn offset_line
 
 * ---- Switching threshold replica ---------------------------------------------
 
@@ -22,6 +22,18 @@ xmpd    vbpd     vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ vbpd diode, one line unit
 xmfp    vbpd     amp      vsw      vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ follower, holds vsw; lvt for headroom at ss_cold
+
+* I_p leaves on offset_line for the slicing offset mirror in stage 2, so only
+* a current leaves the block. Four line units, two in series twice, carry one
+* unit's current with four times the area of a single copy.
+xmpo1   mpo1     vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ line unit
+xmpo2   offset_line vbpd  mpo1     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ line unit
+xmpo3   mpo3     vbpd     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ line unit
+xmpo4   offset_line vbpd  mpo3     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ line unit
 
 * ---- I_n = (VDD - V_sw) / R -----------------------------------------------------
 

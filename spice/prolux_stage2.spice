@@ -9,7 +9,7 @@
 
 .include prolux_csinv.spice
 
-.subckt prolux_stage2 tia_out s2_in s2_fb s2_out vdd vss vbp vbn vbpd
+.subckt prolux_stage2 tia_out s2_in s2_fb s2_out vdd vss vbn offset_line offset_core
 
 * ---- Coupling and feedback ------------------------------------------------------
 
@@ -98,59 +98,75 @@ xu9  s2_in s2_out vdd vss vss vbn prolux_csinv
 
 * I_off is drawn from s2_in, so s2_out rests I_off R2 above the stage 2 trip
 * point and the offset at s2_in is I_off R2 / (1 + A2). I_off is I_p / 4 drawn
-* less I_c / 2 returned, plus I_c / 40 drawn. The band climbs from ff_hot to
+* less I_c / 2 returned, plus I_c / 24 drawn. The band climbs from ff_hot to
 * ss_cold faster than I_p = V_sw / R falls, and the limiter's own offset grows
-* towards ff_hot, so the core copy enters with a negative weight. Each weight
-* is a count of identical units of the line it copies.
+* towards ff_hot, so the core copy enters with a negative weight. Both unit
+* currents arrive from their own blocks into diodes here, and each mirror is
+* one row of identical units, diodes and outputs interleaved, with a dummy at
+* each end.
 
-* I_p / 4, four delay line source units in series
-xop1  op1    vbpd  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ delay line PMOS source unit
-xop2  op2    vbpd  op1    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit
-xop3  op3    vbpd  op2    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit
-xop4  om     vbpd  op3    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit
+* I_p / 4 drawn, line current into four diode units, out through four in series
+xmnx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
+xmno1   s2_in        offset_line  no1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 62 nA at tt
+xmno2   no1          offset_line  no2     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmnd1   offset_line  offset_line  nd1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, two in series twice
+xmnd2   nd1          offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmnd3   offset_line  offset_line  nd3     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmnd4   nd3          offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmno3   no2          offset_line  no3     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmno4   no3          offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmnx2   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 
-* turned around 1:1 into s2_in, two long units a side for matching
-xom1  om     om    om1    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ diode, 62 nA at tt
-xom2  om1    om    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ diode
-xom3  s2_in  om    om3    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ output
-xom4  om3    om    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ output
+* core current turned around 1:1 into the PMOS diode below
+xmcx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
+xmcd1   offset_core  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, 100 nA at tt
+xmco1   core_return  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmco2   core_return  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmcd2   offset_core  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmcx2   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 
-* I_c / 2 returned, two core PMOS units (w=2 l=4 on vbp) in series
-xoc1  oc1    vbp   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ core PMOS unit
-xoc2  s2_in  vbp   oc1    vdd  sky130_fd_pr__pfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ unit, 52 nA at tt
+* I_c / 24 drawn, three long units in series on the core diode. The two main
+* copies differ by about 5 nA less than the band asks at tt and ff_hot, and
+* this trim restores it.
+xmct1   s2_in        offset_core  ct1     vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ trim unit, 4.4 nA at tt
+xmct2   ct1          offset_core  ct2     vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ trim unit
+xmct3   ct2          offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ trim unit
 
-* I_c / 40, ten core NMOS units four times as long, in series. It sets
-* the difference of the two main copies, which came out 2.6 nA short at tt
-* and ff_hot, and lifts the offset clear of its mismatch spread at tt.
-xot1  s2_in  vbn   ot1    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ four core units long
-xot2  ot1    vbn   ot2    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot3  ot2    vbn   ot3    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot4  ot3    vbn   ot4    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot5  ot4    vbn   ot5    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot6  ot5    vbn   ot6    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot7  ot6    vbn   ot7    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot8  ot7    vbn   ot8    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot9  ot8    vbn   ot9    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
-xot10 ot9    vbn   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ unit
+* I_c / 2 returned, four diode units against two in series
+xmpx1   vdd          vdd          vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
+xmpd1   pd1          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, two in series twice
+xmpd2   core_return  core_return  pd1     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmpo1   po1          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 50 nA at tt
+xmpo2   s2_in        core_return  po1     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmpd3   pd3          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmpd4   core_return  core_return  pd3     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmpx2   vdd          vdd          vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 
 .ends prolux_stage2
