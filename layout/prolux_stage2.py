@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sky130 import (SD, Drawing, box, mim, pin, poly_contact, res_high_po, single,  # noqa: E402
-                    tap, turned, via, via1, vertical, horizontal)
+from sky130 import (SD, Drawing, box, light_shield, mim, pin, poly_contact,  # noqa: E402
+                    res_high_po, single, tap, turned, via, via1, vertical, horizontal)
 
 # ---- Floorplan -----------------------------------------------------------------
 
@@ -43,9 +43,13 @@ RETURN_X   = 47.0      # core_return riser
 CORE_PIN_X = 45.5      # offset_core down to its pin
 VDD_X      = 48.5      # vdd riser to the inverter row
 EDGE_X     = 0.75      # left ties
-TRIM_X     = 27.0      # left end of the I_c / 24 units
+TRIM_X     = 27.0      # left end of the I_c / 20 units
 TRIM_Y     = (14.0, 16.4, 18.8)
-TRIM_TIE   = (20.9, 21.4)
+TRIM_TIE   = (21.1, 21.6)
+
+# Light shield ties, met1 pads hung below the vss rail
+SHIELD_TIE = 1.6
+SHIELD_X   = (8.0, 30.0, 62.0, 88.0)
 
 # Coupling capacitor and feedback resistor
 CC_SIZE    = 38.6
@@ -270,11 +274,11 @@ def offset_mirrors(drawing):
     via(drawing, box(RETURN_X - 0.2, core_return - 0.2, RETURN_X + 0.2, core_return + 0.2), "met2", "met3")
     drawing.rect("nsdm", box(line_x[0] - 1.125, DIFF_Y - 0.125, core_x[-1] + 1.125, DIFF_Y + 8.58 + 0.125))
 
-    # ---- I_c / 24 trim ----------------------------------------------------------
+    # ---- I_c / 20 trim ----------------------------------------------------------
 
-    # Three w=1 l=16 units lie flat above the NMOS tracks, s2_in at the left
+    # Three w=1.2 l=16 units lie flat above the NMOS tracks, s2_in at the left
     # end of the first and vss at the right end of the last.
-    trims = [single(drawing, "nfet_01v8", 1, 16, TRIM_X, y) for y in TRIM_Y]
+    trims = [single(drawing, "nfet_01v8", 1.2, 16, TRIM_X, y) for y in TRIM_Y]
     drawing.rect("poly", box(trims[0].gate.left, trims[0].gate.bottom, trims[0].gate.right, trims[-1].gate.top))
     drawing.rect("met1", trims[0].drain + trims[1].drain)
     drawing.rect("met1", trims[1].source + trims[2].source)
@@ -287,11 +291,11 @@ def offset_mirrors(drawing):
     vertical(drawing, "met1", x, level["vss"] - 0.16, tie.top, 0.3)
     via1(drawing, x, level["vss"])
     gate_x = (core_x[3] + core_x[4]) / 2
-    gate_y = (TRIM_Y[0] + 1 + TRIM_Y[1]) / 2
+    gate_y = (TRIM_Y[0] + 1.2 + TRIM_Y[1]) / 2
     poly_contact(drawing, gate_x, gate_y)
     vertical(drawing, "met1", gate_x, offset_core, gate_y, 0.3)
     via1(drawing, gate_x, offset_core)
-    drawing.rect("nsdm", box(TRIM_X - 0.125, TRIM_Y[0] - 0.125, last.right + 0.4, TRIM_Y[-1] + 1.125))
+    drawing.rect("nsdm", box(TRIM_X - 0.125, TRIM_Y[0] - 0.125, last.right + 0.4, TRIM_Y[-1] + 1.325))
 
     # ---- I_c / 2 mirror --------------------------------------------------------
 
@@ -373,6 +377,13 @@ def draw():
     out_x = out.center().x
     vertical(drawing, "met2", out_x, OUT_Y - 0.16, out.top, 0.4)
     pin(drawing, "met2", box(RIGHT - 0.9, OUT_Y - 0.16, RIGHT, OUT_Y + 0.16), "s2_out")
+
+    # ---- Light shield --------------------------------------------------------
+
+    ties = [box(x, VSS_RAIL[0] - SHIELD_TIE, x + SHIELD_TIE, VSS_RAIL[0]) for x in SHIELD_X]
+    for tie in ties:
+        drawing.rect("met1", tie)
+    light_shield(drawing, ties, bottom="met1")
     return drawing
 
 

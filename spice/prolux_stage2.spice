@@ -98,7 +98,7 @@ xu9  s2_in s2_out vdd vss vss vbn prolux_csinv
 
 * I_off is drawn from s2_in, so s2_out rests I_off R2 above the stage 2 trip
 * point and the offset at s2_in is I_off R2 / (1 + A2). I_off is I_p / 4 drawn
-* less I_c / 2 returned, plus I_c / 24 drawn. The band climbs from ff_hot to
+* less I_c / 2 returned, plus I_c / 20 drawn. The band climbs from ff_hot to
 * ss_cold faster than I_p = V_sw / R falls, and the limiter's own offset grows
 * towards ff_hot, so the core copy enters with a negative weight. Both unit
 * currents arrive from their own blocks into diodes here, and each mirror is
@@ -141,15 +141,15 @@ xmcd2   offset_core  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 xmcx2   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 
-* I_c / 24 drawn, three long units in series on the core diode. The two main
+* I_c / 20 drawn, three long units in series on the core diode. The two main
 * copies differ by about 5 nA less than the band asks at tt and ff_hot, and
-* this trim restores it.
-xmct1   s2_in        offset_core  ct1     vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ trim unit, 4.4 nA at tt
-xmct2   ct1          offset_core  ct2     vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ trim unit
-xmct3   ct2          offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=16
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ trim unit
+* this trim restores it with room above the mismatch spread at tt.
+xmct1   s2_in        offset_core  ct1     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=16
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                        $ trim unit, 5.3 nA at tt
+xmct2   ct1          offset_core  ct2     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=16
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                        $ trim unit
+xmct3   ct2          offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=16
++ ad=0.348 as=0.348 pd=2.98 ps=2.98                        $ trim unit
 
 * I_c / 2 returned, four diode units against two in series
 xmpx1   vdd          vdd          vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
