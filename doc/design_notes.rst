@@ -873,3 +873,61 @@ settling 13 us after the supply ramp. At every corner the pulses rose within
 a few ns of their steady timing only from the fifth or sixth. The run
 now sends eight idle pulses and fits from the seventh, and the rise fit at
 ff_hot is 2.5 ns rms.
+
+1.56 Slicing offset from local mirrors
+--------------------------------------
+
+The offset generator of entry 1.30 copied vbpd and vbp as gate voltages, so
+the diodes of its two main copies sat in prolux_delay and prolux_bias, and
+its units were drawn side by side with no dummies. Each block now sends one
+unit current on a pin of its own. prolux_delayref sends I_p on offset_line
+through four line units (two in series, twice), and prolux_bias sends one
+core unit on offset_core through four vbp units in the same arrangement.
+Stage 2 takes each into a diode of its own. I_p / 4 is drawn from s2_in by a
+four-unit NMOS mirror, the core current is turned around 1:1 by a second
+NMOS mirror into a PMOS mirror that returns I_c / 2, and a trim of three long
+NMOS units on the local core diode draws I_c / 20. Each of the three mirrors
+is one row of identical w=2 l=8 units, diode and output units interleaved,
+with a dummy at each end.
+
+The target was 1.0 mV of offset above six noise estimates at every corner
+and at the mean less three sigma of 30 mismatch samples at tt. Four versions
+were run, each with ``signoff sim signoff/prolux.toml dark --schematic`` (30
+samples at tt, nominal runs at the outer corners). The results are given in
+the table below.
+
+=====  ====================================  ============  ===========  =============
+Run    Generator                             tt offset     tt sigma     dark_offset
+                                             (mV)          (mV)         (mV)
+=====  ====================================  ============  ===========  =============
+1      one line unit sent, core copy from    8.20          2.70         -1.15
+       vbn (four units), no trim
+2      four units sent from each block,      5.21          2.18         -3.06
+       core copy from vbp, no trim
+3      as 2, trim I_c / 24                   7.50          2.06         -0.12
+4      as 2, trim I_c / 20                   8.08          2.05         0.49
+=====  ====================================  ============  ===========  =============
+
+Run 2 put ff_hot at -0.23 mV, where rx_pulse rose in the dark, because the
+core unit sent from vbp carries 105 nA at tt against 100 nA in the core's own
+unit and 99.8 nA sent from vbn in run 1. The trim restores the difference, and run 4 gives 10.79 mV at
+ss_cold and 4.21 mV at ff_hot, with margins of 9.87 mV and 2.22 mV above six
+noise estimates, inside the bands of entry 1.30.
+
+Run 4 meets dark_offset with 0.49 mV at the mean less three sigma, against
+0.014 mV for the generator of entry 1.43, and dark_offset_corners with 6.68
+mV at tt, so that row now asks for 1.0 mV. dark_offset keeps its limit of
+0 mV, because the 1.0 mV target at three sigma is out of reach with this
+generator. A
+probe deck outside CI (30 samples at tt, not committed) read the current of
+the reference's own diode and of the core's own unit beside the sent
+copies. I_p itself spreads by 7.1 nA (2.9 %) and the sent core unit by
+4.6 nA (4.4 %), so at weights of 1/4 and 1/2 the two sources alone give a
+sigma of about 2.7 nA at 0.55 mV per nA, about 1.5 mV. The sent copies add
+4.4 nA on the line side, the local mirrors 1.3 nA and the trip point of
+stage 2 against the limiter 0.56 mV. The nominal offset at tt cannot rise
+much above 8 mV, where the narrowest received one falls to its 1.40 us limit,
+so three sigma of about 2 mV and six noise estimates of 1.4 mV leave well
+under 1.0 mV. A larger margin needs a smaller spread of I_p and of the core
+current themselves, that is larger devices in the replica, its followers
+and the core, outside stage 2.
