@@ -109,7 +109,7 @@ xu9  s2_in s2_out vdd vss vss vbn prolux_csinv
 xmnx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 xmno1   s2_in        offset_line  no1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 62 nA at tt
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 59 nA at tt
 xmno2   no1          offset_line  no2     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
 xmnd1   offset_line  offset_line  nd1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
@@ -131,7 +131,7 @@ xmnx2   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 xmcx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 xmcd1   offset_core  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, 100 nA at tt
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, 105 nA at tt
 xmco1   core_return  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
 xmco2   core_return  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
@@ -159,7 +159,7 @@ xmpd1   pd1          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
 xmpd2   core_return  core_return  pd1     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
 xmpo1   po1          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 50 nA at tt
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 52 nA at tt
 xmpo2   s2_in        core_return  po1     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
 xmpd3   pd3          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
