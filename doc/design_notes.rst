@@ -909,25 +909,33 @@ Run    Generator                             tt offset     tt sigma     dark_off
 =====  ====================================  ============  ===========  =============
 
 Run 2 put ff_hot at -0.23 mV, where rx_pulse rose in the dark, because the
-core unit sent from vbp carries 105 nA at tt against 100 nA in the core's own
-unit and 99.8 nA sent from vbn in run 1. The trim restores the difference, and run 4 gives 10.79 mV at
-ss_cold and 4.21 mV at ff_hot, with margins of 9.87 mV and 2.22 mV above six
-noise estimates, inside the bands of entry 1.30.
+core unit sent from vbp carries 105 nA at tt, against 100 nA in the core's
+own unit and 99.8 nA sent from vbn in run 1. The trim restores the
+difference. On the schematic, run 4 gives 10.79 mV at ss_cold and 4.21 mV at
+ff_hot, with margins of 9.87 mV and 2.22 mV above six noise estimates. With
+stage 2 and the delay line extracted (``signoff sim signoff/prolux.toml
+dark``, nominal) the margins are 9.99 mV at ss_cold, 6.86 mV at tt and
+2.25 mV at ff_hot, so dark_offset_corners now asks for 1.0 mV. dark_offset
+is met with 0.49 mV at the mean less three sigma, against 0.014 mV for the
+generator of entry 1.43, and keeps its limit of 0 mV, because the target of
+1.0 mV was not reached.
 
-Run 4 meets dark_offset with 0.49 mV at the mean less three sigma, against
-0.014 mV for the generator of entry 1.43, and dark_offset_corners with 6.68
-mV at tt, so that row now asks for 1.0 mV. dark_offset keeps its limit of
-0 mV, because the 1.0 mV target at three sigma is out of reach with this
-generator. A
-probe deck outside CI (30 samples at tt, not committed) read the current of
-the reference's own diode and of the core's own unit beside the sent
-copies. I_p itself spreads by 7.1 nA (2.9 %) and the sent core unit by
-4.6 nA (4.4 %), so at weights of 1/4 and 1/2 the two sources alone give a
+A probe deck outside CI (30 samples at tt, schematic, not committed) read
+the current of the reference's own diode and of the core's own unit beside
+the sent copies. I_p itself spreads by 7.1 nA (2.9 %) and the sent core unit
+by 4.6 nA (4.4 %), so at weights of 1/4 and 1/2 the two sources alone give a
 sigma of about 2.7 nA at 0.55 mV per nA, about 1.5 mV. The sent copies add
-4.4 nA on the line side, the local mirrors 1.3 nA and the trip point of
-stage 2 against the limiter 0.56 mV. The nominal offset at tt cannot rise
-much above 8 mV, where the narrowest received one falls to its 1.40 us limit,
-so three sigma of about 2 mV and six noise estimates of 1.4 mV leave well
-under 1.0 mV. A larger margin needs a smaller spread of I_p and of the core
-current themselves, that is larger devices in the replica, its followers
-and the core, outside stage 2.
+4.4 nA on the line side, the local mirrors 1.3 nA, and the trip point of
+stage 2 against the limiter 0.56 mV.
+
+The band at tt was measured again on run 4 (``make offset-band CORNER=tt``,
+schematic). The widest zero reaches 0.60 us at about 2.97 mV, and the
+narrowest one is still 1.400 us at 10.27 mV, the last point of the sweep, so
+the band is about 2.97 to 10.3 mV, wider than entry 1.30 gave. The 8.08 mV
+of run 4 gives widths of about 0.550 us and 1.416 us. A larger trim (I_c /
+16) would lift the mean less three sigma to about 1.2 mV at tt, but it also
+lifts ff_hot by about 1.1 mV, above the upper edge of the band of entry
+1.30 there, so it needs the band at ff_hot and ss_cold measured first. That
+was not done. Beyond that, a larger margin needs a smaller spread of I_p and
+of the core current themselves, that is larger devices in the replica, its
+followers and the core, outside stage 2.
