@@ -932,10 +932,13 @@ The band at tt was measured again on run 4 (``make offset-band CORNER=tt``,
 schematic). The widest zero reaches 0.60 us at about 2.97 mV, and the
 narrowest one is still 1.400 us at 10.27 mV, the last point of the sweep, so
 the band is about 2.97 to 10.3 mV, wider than entry 1.30 gave. The 8.08 mV
-of run 4 gives widths of about 0.550 us and 1.416 us. A larger trim (I_c /
-16) would lift the mean less three sigma to about 1.2 mV at tt, but it also
-lifts ff_hot by about 1.1 mV, above the upper edge of the band of entry
-1.30 there, so it needs the band at ff_hot and ss_cold measured first. That
-was not done. Beyond that, a larger margin needs a smaller spread of I_p and
+of run 4 gives widths of about 0.550 us and 1.416 us, and the sampling bench
+at tt (extracted) gives a widest zero of 559.1 ns and a narrowest one of
+1408.7 ns. At ff_hot the band is -2.09 to 4.89 mV (the same sweep from
+-12 nA in 3 nA steps), which holds run 4's 4.21 mV. A larger trim (I_c / 16)
+would lift the mean less three sigma to about 1.2 mV at tt, but it lifts
+ff_hot by about 1.1 mV, past that upper edge, so the two main weights would
+have to move with it. The band at ss_cold was not measured again. Beyond
+that, a larger margin needs a smaller spread of I_p and
 of the core current themselves, that is larger devices in the replica, its
 followers and the core, outside stage 2.
