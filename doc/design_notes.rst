@@ -1061,3 +1061,72 @@ entry 1.61). Under Gear integration both ramps end at 481.9 nA and settle
 in 7.5 and 13.2 us, so the difference is the integrator's slowly decaying
 error and not the circuit. bias_startup and bias_supply now set
 ``method=gear``.
+
+1.63 Slicing offset from local mirrors
+--------------------------------------
+
+The offset generator of entry 1.30 copied vbpd and vbp as gate voltages, so
+the diodes of its two main copies sat in prolux_delay and prolux_bias, and
+its units were drawn side by side with no dummies. Each block now sends one
+unit current on a pin of its own. prolux_delayref sends I_p on offset_line
+through four line units (two in series, twice), and prolux_bias sends one
+core unit on offset_core through four vbp units in the same arrangement.
+Stage 2 takes each into a diode of its own. I_p / 4 is drawn from s2_in by a
+four-unit NMOS mirror, the core current is turned around 1:1 by a second
+NMOS mirror into a PMOS mirror that returns I_c / 2, and a trim of three long
+NMOS units on the local core diode draws I_c / 20. Each of the three mirrors
+is one row of identical w=2 l=8 units, diode and output units interleaved,
+with a dummy at each end.
+
+The target was 1.0 mV of offset above six noise estimates at every corner
+and at the mean less three sigma of 30 mismatch samples at tt. Four versions
+were run, each with ``signoff sim signoff/prolux.toml dark --schematic`` (30
+samples at tt, nominal runs at the outer corners). The results are given in
+the table below.
+
+=====  ====================================  ============  ===========  =============
+Run    Generator                             tt offset     tt sigma     dark_offset
+                                             (mV)          (mV)         (mV)
+=====  ====================================  ============  ===========  =============
+1      one line unit sent, core copy from    8.20          2.70         -1.15
+       vbn (four units), no trim
+2      four units sent from each block,      5.21          2.18         -3.06
+       core copy from vbp, no trim
+3      as 2, trim I_c / 24                   7.50          2.06         -0.12
+4      as 2, trim I_c / 20                   8.08          2.05         0.49
+=====  ====================================  ============  ===========  =============
+
+Run 2 put ff_hot at -0.23 mV, where rx_pulse rose in the dark, because the
+core unit sent from vbp carries 105 nA at tt, against 100 nA in the core's
+own unit and 99.8 nA sent from vbn in run 1. The trim restores the
+difference. On the schematic, run 4 gives 10.79 mV at ss_cold and 4.21 mV at
+ff_hot, with margins of 9.87 mV and 2.22 mV above six noise estimates. With
+stage 2 and the delay line extracted (``signoff sim signoff/prolux.toml
+dark``, nominal) the margins are 9.99 mV at ss_cold, 6.86 mV at tt and
+2.25 mV at ff_hot, so dark_offset_corners now asks for 1.0 mV. dark_offset
+is met with 0.49 mV at the mean less three sigma, against 0.014 mV for the
+generator of entry 1.43, and keeps its limit of 0 mV, because the target of
+1.0 mV was not reached.
+
+A probe deck outside CI (30 samples at tt, schematic, not committed) read
+the current of the reference's own diode and of the core's own unit beside
+the sent copies. I_p itself spreads by 7.1 nA (2.9 %) and the sent core unit
+by 4.6 nA (4.4 %), so at weights of 1/4 and 1/2 the two sources alone give a
+sigma of about 2.7 nA at 0.55 mV per nA, about 1.5 mV. The sent copies add
+4.4 nA on the line side, the local mirrors 1.3 nA, and the trip point of
+stage 2 against the limiter 0.56 mV.
+
+The band at tt was measured again on run 4 (``make offset-band CORNER=tt``,
+schematic). The widest zero reaches 0.60 us at about 2.97 mV, and the
+narrowest one is still 1.400 us at 10.27 mV, the last point of the sweep, so
+the band is about 2.97 to 10.3 mV, wider than entry 1.30 gave. The 8.08 mV
+of run 4 gives widths of about 0.550 us and 1.416 us, and the sampling bench
+at tt (extracted) gives a widest zero of 559.1 ns and a narrowest one of
+1408.7 ns. At ff_hot the band is -2.09 to 4.89 mV (the same sweep from
+-12 nA in 3 nA steps), which holds run 4's 4.21 mV. A larger trim (I_c / 16)
+would lift the mean less three sigma to about 1.2 mV at tt, but it lifts
+ff_hot by about 1.1 mV, past that upper edge, so the two main weights would
+have to move with it. The band at ss_cold was not measured again. Beyond
+that, a larger margin needs a smaller spread of I_p and
+of the core current themselves, that is larger devices in the replica, its
+followers and the core, outside stage 2.
