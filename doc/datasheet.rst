@@ -555,7 +555,9 @@ plots.
 
 The power bench simulates the receiver over the 40-bit frame at tt with a
 0 V source in each block's supply pin, then the synthesised decoder as kit
-cells driven by the recorded rx_clk and rx_data. The table below gives each
+cells driven by the edges of the recorded rx_clk and rx_data, from one idle
+symbol before the frame with its own reset. Each average is the integral of
+a supply current over the frame. The table below gives each
 share over the frame, from the power bench of the run in section 6.1 (tt,
 0.9 uA peak, no pedestal).
 

@@ -1130,3 +1130,43 @@ have to move with it. The band at ss_cold was not measured again. Beyond
 that, a larger margin needs a smaller spread of I_p and
 of the core current themselves, that is larger devices in the replica, its
 followers and the core, outside stage 2.
+
+1.64 Decoder replay with no decoder
+-----------------------------------
+
+ngspice lowercases the .model line, so a decoder image named by an absolute
+path that held capitals was not found. d_cosim only warned of mismatched
+output counts, the decoder's outputs stayed 0, and the frame bench judged
+rx_clk and rx_data alone and passed. The image is now named relative to the
+run folder and must be lowercase, the decoder drives a constant-high bit
+(d_alive), and a replay that warns, or whose bit stays low, fails. With the
+image missing, ngspice 45 does not exit but hangs in the transient, so the
+replay deck refuses a missing image before ngspice starts.
+
+1.65 Power bench's logic deck at a loose tolerance
+--------------------------------------------------
+
+To bring the power bench under a third of its time-out, the gate-level
+decoder deck was run at reltol 1e-3. It ran in 133 CPU seconds against 199 s
+at 1e-4 (1 us print step, logic deck alone at tt), but the decoder raised
+frame_start, then code_error, and strobed no byte, so the bench stopped with
+"gate-level decoder gave 1 starts and bytes []". The reading of 0.330 uW at
+1e-3 from an earlier try was of that broken run. The logic deck keeps the
+project's reltol of 1e-4 and takes its speed from the replay of recorded
+edges, a 1 us print step, device bypass (159 against 199 CPU seconds, 0.2811
+against 0.2812 uW) and a start one idle symbol ahead of the window. Gear
+integration (315 s) and trtol of 20 (217 s) were slower.
+
+1.66 Window averages on a ringing supply current
+------------------------------------------------
+
+With the logic deck started one idle symbol ahead of the frame, the
+decoder's power over the same window read 0.309 uW against 0.257 uW for a
+deck started at time zero (power bench at tt, same receiver record). Under
+the trapezoidal rule the logic supply's current alternates by about 37 uA
+from point to point about its mean, and the window average interpolated
+the current itself at each end, inside steps of up to 1 us, which added up
+to half a step of that swing. Averages over 10 us windows swung between
+-2.3 and +2.3 uW. The average is now the integral between the record's own
+points, interpolated at the ends, and both decks read 0.312 to 0.313 uW
+over the frame.

@@ -6,19 +6,19 @@
 
 module prolux_rx_model #(
     parameter real STEP_NS              = 10.0,
-    parameter real TRANSIMPEDANCE_OHM   = 71.6e3,
-    parameter real TIA_TAU_NS           = 13.4,
-    parameter real COUPLING_GAIN        = 0.97,
-    parameter real FEEDBACK_TAU_NS      = 15800.0,
-    parameter real STAGE2_GAIN          = 6.81,
-    parameter real FALL_SLEW_V_PER_US   = 1.18,
-    parameter real RISE_SLEW_V_PER_US   = 3.26,
-    parameter real SLICE_OFFSET_MV      = 9.09,
-    parameter real PULSE_RISE_DELAY_NS  = 135.0,
-    parameter real PULSE_FALL_DELAY_NS  = 198.0,
-    parameter real TD_CODE0_NS          = 674.0,
-    parameter real TD_STEP_NS           = 91.1,
-    parameter real CLOCK_HIGH_NS        = 927.0
+    parameter real TRANSIMPEDANCE_OHM   = 71.7e3,
+    parameter real TIA_TAU_NS           = 15.7,
+    parameter real COUPLING_GAIN        = 0.96,
+    parameter real FEEDBACK_TAU_NS      = 16300.0,
+    parameter real STAGE2_GAIN          = 7.18,
+    parameter real FALL_SLEW_V_PER_US   = 1.21,
+    parameter real RISE_SLEW_V_PER_US   = 3.66,
+    parameter real SLICE_OFFSET_MV      = 8.85,
+    parameter real PULSE_RISE_DELAY_NS  = 151.0,
+    parameter real PULSE_FALL_DELAY_NS  = 199.0,
+    parameter real TD_CODE0_NS          = 771.0,
+    parameter real TD_STEP_NS           = 90.3,
+    parameter real CLOCK_HIGH_NS        = 936.0
 ) (
     input  real        iph,
     input  logic [2:0] trim,

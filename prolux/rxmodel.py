@@ -13,19 +13,19 @@ from . import linecode
 # Parameter names and typical values, as in the SystemVerilog model
 DEFAULTS = {
     "STEP_NS":             10.0,
-    "TRANSIMPEDANCE_OHM":  71.6e3,
-    "TIA_TAU_NS":          13.4,
-    "COUPLING_GAIN":       0.97,
-    "FEEDBACK_TAU_NS":     15800.0,
-    "STAGE2_GAIN":         6.81,
-    "FALL_SLEW_V_PER_US":  1.18,
-    "RISE_SLEW_V_PER_US":  3.26,
-    "SLICE_OFFSET_MV":     9.09,
-    "PULSE_RISE_DELAY_NS": 135.0,
-    "PULSE_FALL_DELAY_NS": 198.0,
-    "TD_CODE0_NS":         674.0,
-    "TD_STEP_NS":          91.1,
-    "CLOCK_HIGH_NS":       927.0,
+    "TRANSIMPEDANCE_OHM":  71.7e3,
+    "TIA_TAU_NS":          15.7,
+    "COUPLING_GAIN":       0.96,
+    "FEEDBACK_TAU_NS":     16300.0,
+    "STAGE2_GAIN":         7.18,
+    "FALL_SLEW_V_PER_US":  1.21,
+    "RISE_SLEW_V_PER_US":  3.66,
+    "SLICE_OFFSET_MV":     8.85,
+    "PULSE_RISE_DELAY_NS": 151.0,
+    "PULSE_FALL_DELAY_NS": 199.0,
+    "TD_CODE0_NS":         771.0,
+    "TD_STEP_NS":          90.3,
+    "CLOCK_HIGH_NS":       936.0,
 }
 
 LIGHT_EDGE = 20e-9

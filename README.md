@@ -35,10 +35,14 @@ selects binary-weighted MIM units. The replica, the diodes and the followers
 are drawn in the line beside its source units, and the three resistors sit in
 prolux_bias. Stage 2 draws a small offset current
 from its input, a weighted sum of a V_sw / R copy and a constant-gm copy,
-which holds rx_pulse low in the dark.
+which holds rx_pulse low in the dark. The reference and the bias each send
+it one unit current, which stage 2 takes into diodes of its own, drawn
+interleaved with its mirror units between dummies.
 
 The TIA, stage 2 and the delay line are drawn by klayout.db scripts and are
-simulated from their extracted netlists. The bias and the limiter stay
+simulated from their extracted netlists. Each is covered by a met5 light
+shield, because the mote is lit through its die, and the TIA is ringed by a
+substrate tap. The bias and the limiter stay
 schematics. The pictures below are made by `make layout-png`.
 
 | prolux_tia | prolux_stage2 | prolux_delay |
@@ -120,6 +124,7 @@ The other targets are listed below.
 | `make curves` | t_d over temperature and supply and the received widths over light, then the datasheet's curves |
 | `make datasheet` | the datasheet's generated tables from the last `make check` |
 | `make offset-band CORNER=tt` | received widths against the slicing offset, for choosing the offset generator's weights |
+| `make ambient` | the frame with 2 uA of ambient rising in 1, 5, 20 and 100 us in its middle, then a second frame, at the three corners, into the datasheet's table (about 12 runs of 3 to 5 CPU minutes) |
 
 ## 4 Results
 
