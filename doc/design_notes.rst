@@ -1155,7 +1155,11 @@ frame_start, then code_error, and strobed no byte, so the bench stopped with
 project's reltol of 1e-4 and takes its speed from the replay of recorded
 edges, a 1 us print step, device bypass (159 against 199 CPU seconds, 0.2811
 against 0.2812 uW) and a start one idle symbol ahead of the window. Gear
-integration (315 s) and trtol of 20 (217 s) were slower.
+integration took 315 s. On the late-start deck, run side by side on a loaded
+machine, a trtol of 20 and an abstol of 0.1 nA together took 152 against
+231 CPU seconds and read the logic at 0.320 against 0.313 uW, with the same
+bytes decoded. The receiver deck at reltol 1e-3 lost a clock edge and
+decoded no frame, so it keeps 1e-4.
 
 1.66 Window averages on a ringing supply current
 ------------------------------------------------

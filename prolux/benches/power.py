@@ -15,10 +15,13 @@ OUTPUT_LOAD = "3f"
 
 # The logic is idle between clock edges, and ngspice caps its step at the
 # print step, so a fine step costs CPU and no accuracy (100 ns and 1 us give
-# 0.281 uW alike at tt), and bypass saves a fifth of its CPU for the same
-# figure. The kit cells keep the project's reltol of 1e-4,
-# because at 1e-3 the gate-level decoder misses every byte of the frame.
+# 0.281 uW alike at tt). Device bypass, a truncation error factor of 20 and
+# an abstol of 0.1 nA take about a third off its CPU and read the logic 2 %
+# high (0.320 against 0.313 uW at tt), 0.06 % of the total. The kit cells
+# keep the project's reltol of 1e-4, because at 1e-3 the gate-level decoder
+# misses every byte of the frame.
 LOGIC_STEP = "1u"
+LOGIC_OPTIONS = "trtol=20 abstol=1e-10"
 
 # The logic deck starts one idle symbol ahead of the window with its reset,
 # so that it skips the supply ramp and the rest of the preamble.
@@ -134,6 +137,7 @@ vdrive  vdrive 0 {{vdd}}
 xdecoder rx_clk rx_data rst_n {' '.join(LOGIC_OUTPUTS)} vlogic 0 prolux_decoder
 {loads}
 {receiver.BYPASS}
+.options {LOGIC_OPTIONS}
 .save i(vlogic) {saves}
 .control
 tran {LOGIC_STEP} {stop + 10e-9:.6e} 0 {LOGIC_STEP}
