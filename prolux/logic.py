@@ -5,7 +5,7 @@
 import subprocess
 from pathlib import Path
 
-from . import power, spice
+from . import biterrors, power, spice, vcd
 
 SOURCES = ["rtl/prolux_decoder.sv", "benches/logic/prolux_decoder_cosim.sv"]
 RESET_RELEASE = 3e-6
@@ -71,6 +71,18 @@ tran 10n {stop:.4e} 0 100n
 .endc
 .end
 """
+
+
+def replay_events(folder, image, time, clock, data, vdd, stop, record):
+    """Replay recorded rx_clk and rx_data into the decoder; return its value
+    changes and the bits it took, each as (rising, falling, value)."""
+    log = spice.run(replay_deck(image, time, clock, data, vdd, stop, record), folder, "decoder")
+    changes = vcd.read(folder / record)
+    check_loaded(log, changes)
+    rising = vcd.edges(changes["d_clk"])
+    falling = vcd.edges(changes["d_clk"], rising=False)
+    values = [vcd.value_at(changes["d_data"], when) for when in falling]
+    return changes, biterrors.recovered_bits(rising, falling, values)
 
 
 def record_command(name):

@@ -58,15 +58,8 @@ def main():
     spice.run(deck, folder, "ambient")
 
     time, (clock, data) = spice.read_table(folder / "outputs.txt", 2)
-    replay = logic.replay_deck(image, time, clock, data, corner["vdd"], stop, "ambient.vcd")
-    log = spice.run(replay, folder, "decoder")
-    changes = vcd.read(folder / "ambient.vcd")
-    logic.check_loaded(log, changes)
-
-    rising = vcd.edges(changes["d_clk"])
-    falling = vcd.edges(changes["d_clk"], rising=False)
-    events = biterrors.recovered_bits(
-        rising, falling, [vcd.value_at(changes["d_data"], when) for when in falling])
+    changes, events = logic.replay_events(
+        folder, image, time, clock, data, corner["vdd"], stop, "ambient.vcd")
     sent = [int(bit) for bit in frame]
     first_start = starts[first]
     one = frame_result(changes, sent, starts, events, first, (first_start, second_start))

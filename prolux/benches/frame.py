@@ -2,7 +2,7 @@
 # frame.py: 40-bit frame through the receiver and decoder
 # =============================================================================
 
-from .. import biterrors, linecode, logic, receiver, spice, trim, vcd
+from .. import biterrors, linecode, logic, receiver, spice, trim
 
 
 def main():
@@ -23,15 +23,8 @@ def main():
     spice.run(deck, folder, "frame")
 
     time, (clock, data) = spice.read_table(folder / "outputs.txt", 2)
-    replay = logic.replay_deck(image, time, clock, data, corner["vdd"], stop, "frame.vcd")
-    log = spice.run(replay, folder, "decoder")
-
-    changes = vcd.read(folder / "frame.vcd")
-    logic.check_loaded(log, changes)
-    rising = vcd.edges(changes["d_clk"])
-    falling = vcd.edges(changes["d_clk"], rising=False)
-    data = [vcd.value_at(changes["d_data"], time) for time in falling]
-    events = biterrors.recovered_bits(rising, falling, data)
+    changes, events = logic.replay_events(
+        folder, image, time, clock, data, corner["vdd"], stop, "frame.vcd")
     sent = [int(bit) for bit in frame]
     line_errors = biterrors.count_errors(
         sent, starts[first:first + len(frame)], linecode.BIT_PERIOD, events)

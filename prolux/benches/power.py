@@ -7,7 +7,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from .. import cells2spice, linecode, logic, power, receiver, spice, trim, waveform
+from .. import cells2spice, linecode, power, receiver, spice, trim, waveform
 
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__inv_1"
