@@ -75,7 +75,7 @@ tran 10n {stop:.4e} 0 100n
 
 def replay_events(folder, image, time, clock, data, vdd, stop, record):
     """Replay recorded rx_clk and rx_data into the decoder; return its value
-    changes and the bits it took, each as (rising, falling, value)."""
+    changes and the bits it took, each as (sampling instant, bit)."""
     log = spice.run(replay_deck(image, time, clock, data, vdd, stop, record), folder, "decoder")
     changes = vcd.read(folder / record)
     check_loaded(log, changes)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from prolux import linecode, logic, spice, vcd
+from prolux import linecode, logic, spice
 
 VDD = 1.8
 FIRST_BIT = 5e-6
@@ -27,12 +27,11 @@ def ideal_record(data=(0x07, 0x1E)):
     return time, clock, level, stop
 
 
-def replay(folder, timeout=300):
+def replay(folder):
     time, clock, data, stop = ideal_record()
-    deck = logic.replay_deck(folder / "decoder.vvp", time, clock, data, VDD, stop, "replay.vcd")
-    log = spice.run(deck, folder, "replay", timeout=timeout)
-    changes = vcd.read(folder / "replay.vcd")
-    logic.check_loaded(log, changes)
+    changes, events = logic.replay_events(
+        folder, folder / "decoder.vvp", time, clock, data, VDD, stop, "replay.vcd")
+    assert [bit for _, bit in events][-10:] == [1] * 10
     return logic.decoded(changes)
 
 
@@ -47,7 +46,7 @@ def test_replay_in_a_folder_with_capitals_decodes(tmp_path):
 
 def test_replay_without_its_image_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="did not load"):
-        replay(tmp_path, timeout=60)
+        replay(tmp_path)
 
 
 def test_image_name_with_capitals_is_refused(tmp_path):
