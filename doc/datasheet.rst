@@ -515,9 +515,43 @@ frame with 2 uA of ambient rising in its middle over the rise time given in
 the first column, then a second frame after four idle symbols. The table
 gives, at each corner, the bit errors of the first frame (line and decoded
 bytes counted as in the frame bench) and whether the second frame decoded.
+It comes from the run build/signoff/ambient of ``make ambient``, on the
+circuit of the run in section 6.1 (TIA, stage 2 and delay line extracted,
+bias and limiter schematics).
 
 .. generated: ambient
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rise (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - 11 / decoded
+     - 11 / decoded
+     - 11 / decoded
+   * - 5
+     - 11 / decoded
+     - 0 / decoded
+     - 12 / decoded
+   * - 20
+     - 0 / decoded
+     - 0 / decoded
+     - 11 / decoded
+   * - 100
+     - 0 / decoded
+     - 0 / decoded
+     - 0 / decoded
+
 .. end of generated: ambient
+
+A rise of 2 uA in 1 us holds rx_pulse high long enough to lose the
+decoder's symbol alignment at every corner, and the frame ends with
+code_error. The frame survives a rise of 100 us at every corner, and of
+20 us at tt and ss_cold. The next frame decoded after every step, so the
+mote loses one frame at most and must repeat it.
 
 10 Typical performance curves
 =============================
