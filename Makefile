@@ -26,7 +26,7 @@ offset-band:
 	signoff sim benches/offset_band.toml offset_sweep --corner $(or $(CORNER),tt) $(SWEEP)
 
 # 2 uA of ambient rising in 1, 5, 20 and 100 us in the middle of a frame,
-# then a second frame, at the three corners. About 7 CPU minutes a run.
+# then a second frame, at the three corners. About 6 to 10 minutes a run.
 ambient: layout
 	signoff sim benches/ambient.toml ambient -j $(or $(JOBS),2) --out build/signoff/ambient
 	$(PYTHON) -m prolux.datasheet --ambient doc/datasheet.rst build/signoff/ambient

@@ -743,16 +743,11 @@ bench of that run (its orfs folder) and from ``make synth``.
 15 Unmet and open items
 =======================
 
-The run of section 6.1 ends SIGNOFF OPEN, and signoff/pending lists the two
-items that it leaves open. They are stated here with the other points that
-rest on estimates or hold with little room.
+Every row of the specification and of the project is met in the run of
+section 6.1. signoff/pending lists one item, the antenna check that signoff
+does not make. It is stated here with the other points that rest on
+estimates or hold with little room.
 
-* The slicing offset's mismatch row (dark_offset) asks for 1.0 mV above six
-  noise estimates at the mean less three sigma of 30 samples at tt, and
-  reaches DARK_OFFSET_BEST mV. The offset is the difference of copies of
-  I_p and of the core current, and most of its spread lies in those two
-  currents themselves, not in stage 2. The corner row (dark_offset_corners)
-  holds 1.0 mV at every corner.
 * signoff runs no antenna rules. ``make antenna`` (Magic's antenna check on
   the three drawn blocks) stands in and reports no violation.
 * The bias and the limiter are schematics with estimated wire loads, and the

@@ -1103,10 +1103,12 @@ difference. On the schematic, run 4 gives 10.79 mV at ss_cold and 4.21 mV at
 ff_hot, with margins of 9.87 mV and 2.22 mV above six noise estimates. With
 stage 2 and the delay line extracted (``signoff sim signoff/prolux.toml
 dark``, nominal) the margins are 9.99 mV at ss_cold, 6.86 mV at tt and
-2.25 mV at ff_hot, so dark_offset_corners now asks for 1.0 mV. dark_offset
-is met with 0.49 mV at the mean less three sigma, against 0.014 mV for the
-generator of entry 1.43, and keeps its limit of 0 mV, because the target of
-1.0 mV was not reached.
+2.25 mV at ff_hot, so dark_offset_corners now asks for 1.0 mV. On the
+schematic, dark_offset gave 0.49 mV at the mean less three sigma, against
+0.014 mV for the generator of entry 1.43. The whole sign-off run, with stage
+2 and the delay line extracted, gives 1.99 mV (``.ci/run``, prolux), so
+dark_offset asks for 1.0 mV too. The difference between the schematic and
+the extracted figure was not traced.
 
 A probe deck outside CI (30 samples at tt, schematic, not committed) read
 the current of the reference's own diode and of the core's own unit beside
@@ -1174,3 +1176,16 @@ to half a step of that swing. Averages over 10 us windows swung between
 -2.3 and +2.3 uW. The average is now the integral between the record's own
 points, interpolated at the ends, and both decks read 0.312 to 0.313 uW
 over the frame.
+
+1.67 Slicing sweep with three crossings at 0.45 uA
+--------------------------------------------------
+
+In the width curves on the present circuit (``make curves``, run
+build/signoff/curves_widths), the sampling bench stopped at ss_cold and
+0.45 uA with "rx_pulse crosses 3 times in the slicing sweep". rx_pulse rose
+at 115 mV of the break source, as at 0.9 uA, then fell at 157 mV and rose
+again at 159 mV. The circuit of the DC sweep does not depend on the light
+level, so the extra pair is probably a second DC solution that ngspice's
+continuation found, well above the slicing point. The bench keeps refusing any sweep that does not cross exactly once.
+The cause was not traced further, and figure 1 of the datasheet was not
+redrawn from this run.

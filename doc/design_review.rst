@@ -275,9 +275,8 @@ or test that now covers it. A run named here is a bench of
        draws I_p / 4 less I_c / 2 plus a trim of I_c / 20 from rows of
        identical units, diode and output units interleaved with a dummy at
        each end, and is redrawn with them (design notes, entry 1.63).
-     - dark_offset_corners at 1.0 mV at every corner; dark_offset at
-       1.0 mV over 30 samples at tt, which stands unmet in signoff/pending
-       with its best figure after four recorded attempts.
+     - dark_offset_corners at 1.0 mV at every corner and dark_offset at
+       1.0 mV over 30 samples at tt, on the extracted stage 2.
    * - 18
      - The bias core started only from the supply's slope. After a
        brown-out to 0.7 V it settled in 23.0 to 34.5 us, a supply resting

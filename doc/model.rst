@@ -103,7 +103,9 @@ CLOCK_HIGH_NS           ns     936      delay line at the corner
 ======================  =====  =======  ==============================================
 
 The limiter delays must be at least two steps, or the model stops at time
-zero. The model runs about 0.33 million steps a second in Icarus 13, so a
+zero. The parameter runs hold a shorter fit at two steps, which happens only
+with a broken front end, and print the fitted value as
+pulse_rise_delay_ns_free_model or pulse_fall_delay_ns_free_model. The model runs about 0.33 million steps a second in Icarus 13, so a
 4 kB payload (128 ms) takes about 37 s at the default step.
 
 4. Parameter runs

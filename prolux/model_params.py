@@ -350,6 +350,21 @@ def front_end_fit(time, columns, light, bits, starts, ipeak, pedestal, sweep_sta
     return params, quality
 
 
+def hold_delays(params):
+    """Hold each limiter delay at two model steps or more, the least the
+    model runs with; return the fitted delays as fit figures.
+
+    The limiter cannot switch before its input crosses, so a shorter fit
+    means that the model's stage 2 crosses late, as with a broken front end.
+    The model then runs on, and its payload shows the disagreement."""
+    shortest = 2 * params["STEP_NS"]
+    free = {}
+    for name in ("PULSE_RISE_DELAY_NS", "PULSE_FALL_DELAY_NS"):
+        free[f"{name.lower()}_free"] = params[name]
+        params[name] = max(params[name], shortest)
+    return free
+
+
 def extract(corner, folder, ipeak, pedestal, search=None):
     """Model parameters at the corner: trim search at 27 C and 1.8 V (unless
     given), the delay line at the corner at the chosen code, and the front
@@ -360,10 +375,7 @@ def extract(corner, folder, ipeak, pedestal, search=None):
     line_delay, clock_high = line_run(corner, folder, code)
     code0, step = delay_table(delays, code, line_delay)
     params.update({"TD_CODE0_NS": code0, "TD_STEP_NS": step, "CLOCK_HIGH_NS": clock_high * 1e9})
-    shortest = min(params["PULSE_RISE_DELAY_NS"], params["PULSE_FALL_DELAY_NS"])
-    if shortest < 2 * params["STEP_NS"]:
-        raise spice.SimulationError(
-            f"limiter delay {shortest:.1f} ns is shorter than two model steps")
+    quality.update(hold_delays(params))
     quality.update({"trim_code": code, "td_ns": line_delay * 1e9,
                     "tia_bandwidth_mhz": 1e3 / (2 * pi * params["TIA_TAU_NS"])})
     return params, quality

@@ -167,3 +167,22 @@ def test_front_end_light_is_the_receiver_light():
     # the pattern holds runs of eight ones and three zeros
     assert "1" * 8 in model_params.PATTERN and "000" in model_params.PATTERN
     assert len(bits) * linecode.BIT_PERIOD < 100e-6
+
+
+# ---- Limiter delays held at two steps ------------------------------------------
+
+def test_delays_above_two_steps_pass_unchanged():
+    params = {"STEP_NS": 10.0, "PULSE_RISE_DELAY_NS": 150.0, "PULSE_FALL_DELAY_NS": 20.0}
+    free = model_params.hold_delays(params)
+    assert params["PULSE_RISE_DELAY_NS"] == 150.0
+    assert params["PULSE_FALL_DELAY_NS"] == 20.0
+    assert free == {"pulse_rise_delay_ns_free": 150.0, "pulse_fall_delay_ns_free": 20.0}
+
+
+def test_short_or_negative_delays_are_held_and_reported():
+    params = {"STEP_NS": 10.0, "PULSE_RISE_DELAY_NS": -203.0, "PULSE_FALL_DELAY_NS": 19.0}
+    free = model_params.hold_delays(params)
+    assert params["PULSE_RISE_DELAY_NS"] == 20.0
+    assert params["PULSE_FALL_DELAY_NS"] == 20.0
+    assert free["pulse_rise_delay_ns_free"] == -203.0
+    assert free["pulse_fall_delay_ns_free"] == 19.0

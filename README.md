@@ -124,7 +124,7 @@ The other targets are listed below.
 | `make curves` | t_d over temperature and supply and the received widths over light, then the datasheet's curves |
 | `make datasheet` | the datasheet's generated tables from the last `make check` |
 | `make offset-band CORNER=tt` | received widths against the slicing offset, for choosing the offset generator's weights |
-| `make ambient` | the frame with 2 uA of ambient rising in 1, 5, 20 and 100 us in its middle, then a second frame, at the three corners, into the datasheet's table (about 12 runs of 3 to 5 CPU minutes) |
+| `make ambient` | the frame with 2 uA of ambient rising in 1, 5, 20 and 100 us in its middle, then a second frame, at the three corners, into the datasheet's table (12 runs, about 25 minutes with `JOBS=3`) |
 
 ## 4 Results
 
