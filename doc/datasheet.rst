@@ -204,44 +204,44 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - transistors
    * - sampling instant inside both received pulse widths, trim chosen at 27 C and 1.8 V
      - ≥ 150
-     - 343.4 (ff_hot)
-     - 372.9
-     - 434.6
+     - 330.7 (ff_hot)
+     - 367.9
+     - 428.6
      - ns
      - transistors
    * - sampling margin, mean less three sigma of a fixed-seed mismatch run
      - ≥ 150
-     - 278 (tt)
+     - 283.2 (tt)
      -  
      -  
      - ns
      - transistors
    * - TIA loop with the photodiode junction, dark and at full photocurrent
      - ≥ 45
-     - 70.99 (ss_cold)
-     - 72.26
-     - 77.54
+     - 63.12 (ss_cold)
+     - 63.49
+     - 71.88
      - deg
      - transistors
    * - resistively fed-back second stage loop
      - ≥ 45
-     - 93.09 (ss_cold)
-     - 96.69
-     - 96.69
+     - 92.73 (ss_cold)
+     - 97.36
+     - 97.36
      - deg
      - transistors
    * - bias current within 5 % of final, from the start of a supply ramp
      - ≤ 20
-     - 13.11 (ss_cold)
-     - 11.05
-     - 5.098
+     - 15.1 (ss_cold)
+     - 13.12
+     - 5.833
      - us
      - transistors
    * - receiving the frame, logic included as kit cells
      - ≤ 20
-     - 12.44 (tt)
-     - 12.44
-     - 12.44
+     - 13.43 (tt)
+     - 13.43
+     - 13.43
      - uW
      - transistors
    * - 4 kB encoded payload over the pedestal, on the model
@@ -253,9 +253,9 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - model
    * - recovered pulse widths, model against transistors, on the 40-bit frame
      - ≤ 40
-     - 12.1 (ff_hot)
-     - 10.9
-     - 10.9
+     - 13.1 (ss_cold)
+     - 9.9
+     - 9.9
      - ns
      - model vs. transistors
    * - self-checking bench of the start search and 4B/5B decoder
@@ -294,8 +294,8 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - ns
      - routed logic, OpenROAD
    * - deliberate slicing offset less six rms noise estimates, mean less three sigma of mismatch
-     - ≥ 0
-     - 0.03756 (tt)
+     - ≥ 1
+     - 1.99 (tt)
      -  
      -  
      - mV
@@ -303,27 +303,27 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
    * - highest rx_pulse level in the dark after start-up
      - ≤ 0.1
      - 0.0001462 (ff_hot)
-     - 8.887e-07
-     - 4.587e-08
+     - 9.001e-07
+     - 9.884e-08
      - V
      - transistors
    * - constant-gm core current within 5 % of final, from the start of a supply ramp
      - ≤ 20
-     - 13.11 (ss_cold)
-     - 11.05
-     - 5.097
+     - 15.1 (ss_cold)
+     - 13.12
+     - 5.833
      - us
      - transistors
    * - delay from rising rx_pulse to rising rx_clk, trim chosen at 27 C and 1.8 V
      - 800 to 1200
-     - 1053 (ff_hot)
-     - 1039
-     - 1033
+     - 1071 (ff_hot)
+     - 1043
+     - 1016
      - ns
      - transistors
    * - standard deviation of t_d at the process corner's own trim code
      - ≤ 80
-     - 35.85 (tt)
+     - 32.3 (tt)
      -  
      -  
      - ns
@@ -336,11 +336,25 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - edges
      - transistors
    * - deliberate slicing offset less six rms noise estimates, nominal run
-     - ≥ 0
-     - 1.369 (ff_hot)
-     - 5.974
-     - 8.836
+     - ≥ 1
+     - 2.253 (ff_hot)
+     - 6.858
+     - 9.988
      - mV
+     - transistors
+   * - core and line currents within 5 % of final, after 50 us at 0.7 V with 1 us edges
+     - ≤ 20
+     - 5.842 (ss_cold)
+     - 5.093
+     - 4.578
+     - us
+     - transistors
+   * - core and line currents within 5 % of final, after the end of a 10 ms supply ramp
+     - ≤ 20
+     - 0 (tt)
+     - 0
+     - 0
+     - us
      - transistors
 
 .. end of generated: characteristics
@@ -363,23 +377,23 @@ its extracted layout. Those rows are listed below.
      - Source
    * - TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent
      - ≥ 45
-     - 77.52 (ss_cold)
-     - 79.73
-     - 82.13
+     - 76.76 (ss_cold)
+     - 78.7
+     - 81.68
      - deg
      - prolux_tia, extracted
    * - resistively fed-back loop of the drawn second stage
      - ≥ 45
-     - 93.1 (ss_cold)
-     - 96.7
-     - 96.7
+     - 92.73 (ss_cold)
+     - 97.36
+     - 97.36
      - deg
      - prolux_stage2, extracted
    * - sampling margin of the drawn delay line alone at the received widths of the budget, trim chosen at 27 C and 1.8 V
      - ≥ 150
-     - 344.3 (ff_hot)
-     - 359.8
-     - 366.1
+     - 325.7 (ff_hot)
+     - 356.2
+     - 383
      - ns
      - prolux_delay, extracted
 
@@ -389,7 +403,7 @@ its extracted layout. Those rows are listed below.
 -------------------------
 
 Every generated table of this datasheet comes from one whole sign-off run,
-``.ci/run`` on a clean clone of 15d43f4 (``signoff run`` on each
+``.ci/run`` on a clean clone of 0fda7a6 (``signoff run`` on each
 configuration in signoff/, the build folders under build/signoff/). The
 logic rows come from the RTL and the kit-cell netlist in Icarus and from the
 routed decoder. The model rows come from the real-number model, whose
@@ -416,37 +430,37 @@ must store this code per die and hold trim[2:0] static.
      - t_d at ss_cold process (ns)
      - t_d at ff_hot process (ns)
    * - 0
-     - 671.5
-     - 821.2
-     - 531.3
+     - 767.6
+     - 927.6
+     - 616.1
    * - 1
-     - 763.5
-     - 940.7
-     - 599.9
+     - 859.0
+     - **1046.3**
+     - 684.2
    * - 2
-     - 854.4
-     - **1057.9**
-     - 668.2
+     - 949.0
+     - 1162.7
+     - 751.1
    * - 3
-     - 947.4
-     - 1178.5
-     - 737.2
+     - **1041.3**
+     - 1281.5
+     - 820.0
    * - 4
-     - **1038.3**
-     - 1297.3
-     - 803.2
+     - 1131.0
+     - 1398.8
+     - 885.3
    * - 5
-     - 1128.3
-     - 1414.6
-     - 869.7
+     - 1220.5
+     - 1515.1
+     - 951.5
    * - 6
-     - 1217.9
-     - 1529.5
-     - 936.9
+     - 1308.8
+     - 1629.4
+     - **1017.9**
    * - 7
-     - 1308.9
-     - 1646.5
-     - **1003.7**
+     - 1399.1
+     - 1745.6
+     - 1084.0
 
 .. end of generated: trim
 
@@ -464,25 +478,25 @@ light pulse.
      - Figure
      - Source
    * - rx_pulse width at 0.9 uA, widest zero
-     - 581.0 ns (ss_cold)
+     - 569.4 ns (ss_cold)
      - sampling, run of section 6.1
    * - rx_pulse width at 0.9 uA, narrowest one
-     - 1408.5 ns (ff_hot)
+     - 1403.6 ns (ff_hot)
      - sampling, run of section 6.1
    * - t_d, rx_pulse rising to rx_clk rising, trim code of section 7
-     - 1032.9 to 1053.0 ns
+     - 1015.8 to 1071.3 ns
      - delay_line, run of section 6.1
    * - t_d over -40 to 85 C and 1.62 to 1.98 V, tt process
-     - 999.2 to 1086.1 ns
+     - 998.7 to 1096.9 ns
      - ``make curves`` (figure 2)
    * - rx_clk high time
-     - 893.6 to 970.3 ns
+     - 882.8 to 957.1 ns
      - delay line alone, model parameter runs
    * - sampling margin (rx_clk rising inside both widths)
-     - 343.4 ns or more
+     - 330.7 ns or more
      - sampling, run of section 6.1
    * - decoder edge (rx_clk falling) after rx_pulse rising
-     - about 1.93 to 2.02 us
+     - about 1.90 to 2.03 us
      - t_d plus the high time
 
 The sampling flip-flop's setup and hold are the sampling margin itself. The
@@ -567,7 +581,11 @@ plots.
    photocurrent, no pedestal, at the three corners (sampling bench on the
    extracted core, ``make curves`` run build/signoff/curves_widths). The grey
    lines are the plan's budget of 0.60 and 1.40 us. At 0.3 uA and ss_cold the
-   ones are lost, which lies below the 0.45 uA of the stretch row.
+   ones are lost, which lies below the 0.45 uA of the stretch row. This
+   figure was drawn before the light shield and the local offset mirrors.
+   The rerun on the present circuit stopped at ss_cold and 0.45 uA on a
+   slicing sweep with three crossings (design notes, entry 1.67), so the
+   figure was not redrawn. Its widths at 0.9 uA are those of section 8.
 
 .. figure:: curve_td.png
    :width: 60%
@@ -604,25 +622,25 @@ share over the frame, from the power bench of the run in section 6.1 (tt,
      - Power (uW)
      - Share
    * - prolux_bias: constant-gm core and delay reference resistors
-     - 1.38
-     - 11 %
+     - 1.86
+     - 14 %
    * - prolux_tia, photocurrent included
      - 4.37
-     - 35 %
+     - 33 %
    * - prolux_stage2 with its offset current
-     - 2.02
+     - 2.11
      - 16 %
    * - prolux_limiter
-     - 1.36
-     - 11 %
+     - 1.34
+     - 10 %
    * - prolux_delay: reference, line, flip-flops and rx_clk load
-     - 2.99
-     - 24 %
+     - 3.43
+     - 26 %
    * - prolux_decoder as kit cells
-     - 0.31
+     - 0.32
      - 2 %
    * - total
-     - 12.44
+     - 13.43
      - 100 %
 
 .. end of generated: power

@@ -1189,3 +1189,19 @@ level, so the extra pair is probably a second DC solution that ngspice's
 continuation found, well above the slicing point. The bench keeps refusing any sweep that does not cross exactly once.
 The cause was not traced further, and figure 1 of the datasheet was not
 redrawn from this run.
+
+1.68 CPU budgets of the frame and power benches
+-----------------------------------------------
+
+In the whole ``.ci/run`` on 0fda7a6 (26 min 58 s, 6.7 cores busy on
+average) the power bench took 331 s and each frame run 198 to 229 s of wall
+time, each a single-threaded chain, against 300 s and 180 s. On its own
+the power bench went from 504 to 374 CPU seconds at tt with device bypass
+in both decks, the late start of the logic deck and the logic tolerances of
+entry 1.65 (``signoff sim ... power --corner tt``, machine loaded by other
+runs). A frame run at tt took 195.5 s with the latch capacitors in place
+(entry 1.59) and about 175 s with bypass. Most of the rest is the receiver
+deck itself (135 to 185 s for 207 us at a 20 ns step limit) and the trim
+search (15 to 25 s, eight runs of the delay line). The receiver deck at
+reltol 1e-3 lost a clock edge, so its tolerance stays. The trim search could
+find its code in three or four runs by bisection; that was not built.

@@ -163,38 +163,35 @@ A unit test runs the model in Icarus against the Python equations on the
 5. Results
 ==========
 
-The table below gives the model's parameters and both rows at each corner
-(``signoff sim signoff/prolux.toml payload_model --corner X`` and the same
-for model_agreement, with ipeak 0.9 uA over the 2 uA pedestal, TIA, stage 2
-and delay line extracted, bias and limiter schematic). The CPU time is that
-of the whole bench, the trim search included.
+The table below gives the model's parameters and both rows at each corner,
+from the payload_model and model_agreement benches of the whole sign-off run
+named in the datasheet's section 6.1 (ipeak 0.9 uA over the 2 uA pedestal,
+TIA, stage 2 and delay line extracted, bias and limiter schematic).
 
 =======================  ========  ========  ========
 Figure                   tt        ss_cold   ff_hot
 =======================  ========  ========  ========
-trim code                4         2         7
-Zt (kOhm)                71.6      75.7      64.2
-tau_t (ns)               13.4      17.7      12.1
-g                        G_TT      G_SS      G_FF
-tau_f (us)               F_TT      F_SS      F_FF
-A2                       6.81      8.12      4.81
-V_off (mV)               9.09      11.64     5.12
-S_f (V/us)               1.18      1.91      2.59
-S_r (V/us)               3.26      5.08      1.86
-D_r (ns)                 135.4     132.7     228.9
-D_f (ns)                 198.4     235.2     140.8
-rise edge fit rms (ns)   3.5       2.6       2.5
-fall edge fit rms (ns)   3.6       3.5       3.7
-t_d at the code (ns)     1038.7    1033.0    1050.3
-rx_clk high (ns)         927.4     893.6     970.3
+trim code                3         1         6
+Zt (kOhm)                71.7      76.0      64.5
+tau_t (ns)               15.7      20.6      14.5
+g                        0.960     0.977     0.942
+tau_f (us)               16.3      19.7      13.1
+A2                       7.18      7.46      4.79
+V_off (mV)               8.85      15.32     5.94
+S_f (V/us)               1.21      1.61      2.63
+S_r (V/us)               3.66      4.32      1.92
+D_r (ns)                 150.8     117.9     233.0
+D_f (ns)                 198.6     235.7     147.8
+rise edge fit rms (ns)   3.3       3.2       1.3
+fall edge fit rms (ns)   2.9       2.1       3.5
+t_d at the code (ns)     1042.4    1016.0    1066.4
+rx_clk high (ns)         936.0     882.8     957.1
 payload errors           0         0         0
-widest zero (ns)         559.5     595.0     488.2
-narrowest one (ns)       1422.5    1481.6    1406.5
-sampling margin (ns)     383.8     438.0     356.3
-payload_model CPU (s)    84        93        77
-width error (ns)         10.9      11.2      12.1
-t_d error (ns)           5.7       0.9       15.3
-model_agreement CPU (s)  187       200       172
+widest zero (ns)         549.2     588.2     480.1
+narrowest one (ns)       1416.9    1468.4    1402.9
+sampling margin (ns)     374.5     427.8     336.4
+width error (ns)         9.9       13.1      13.1
+t_d error (ns)           2.2       1.8       7.4
 =======================  ========  ========  ========
 
 The widths and the margin are the model's over the 4 kB payload. The width
@@ -204,8 +201,13 @@ at every corner, against 0 bits and 40 ns.
 
 A coupling capacitor at one tenth of its value (tests/faults/stage2_cc_tenth.patch,
 drawn and schematic alike) lowers g and shortens tau_f, so the model's long
-pulses droop and end early. The whole sign-off run applies it
-to a copy as a planted fault, and payload_model must fail there.
+pulses droop and end early. The whole sign-off run applies it to a copy as a
+planted fault, and payload_model must fail there. In the run of the
+datasheet's section 6.1 the patched copy's fits gave g of 0.816 and tau_f of
+2.05 us at tt, 0.840 and 2.52 us at ss_cold and 0.752 and 1.71 us at ff_hot,
+and the model lost all 32768 bits of the payload at every corner. At ss_cold
+the fall delay fitted to -203 ns, which stopped the run of an earlier try
+until short delays were held at two steps (section 3).
 
 6. Use in a mote simulation
 ===========================
