@@ -269,15 +269,15 @@ def splice(text, name, body):
     return pattern.sub(lambda _: f"{begin}\n\n{body}\n{end}", text)
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
 CHARACTERISTICS = ["Parameter", "Limit", "Worst", "Typical", "Best", "Unit", "Source"]
 
 
 def main(argv):
     if len(argv) == 4 and argv[1] == "--ambient":
         sheet, folder = Path(argv[2]), Path(argv[3])
-        corners = ["tt", "ss_cold", "ff_hot"]
-        table = list_table(["Rise (us)"] + [f"{corner}" for corner in corners],
-                           ambient_table(folder / "spec" / "ambient", corners))
+        table = list_table(["Rise (us)"] + list(CORNERS),
+                           ambient_table(folder / "spec" / "ambient", CORNERS))
         sheet.write_text(splice(sheet.read_text(), "ambient", table))
         return
     if len(argv) != 3:
@@ -297,7 +297,7 @@ def main(argv):
                                  source=f"{block}, extracted")
     text = splice(text, "drawn", list_table(CHARACTERISTICS, drawn, [34, 12, 9, 9, 9, 7, 20]))
 
-    corners = ["tt", "ss_cold", "ff_hot"]
+    corners = CORNERS
     text = splice(text, "trim", list_table(
         ["Code"] + [f"t_d at {corner} process (ns)" for corner in corners],
         trim_table(build / "prolux" / "spec" / "delay_line", corners)))
