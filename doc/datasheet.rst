@@ -403,7 +403,7 @@ its extracted layout. Those rows are listed below.
 -------------------------
 
 Every generated table of this datasheet comes from one whole sign-off run,
-``.ci/run`` on a clean clone of 0fda7a6 (``signoff run`` on each
+``.ci/run`` on a clean clone of 6f02d6a (``signoff run`` on each
 configuration in signoff/, the build folders under build/signoff/). The
 logic rows come from the RTL and the kit-cell netlist in Icarus and from the
 routed decoder. The model rows come from the real-number model, whose

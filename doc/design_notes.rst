@@ -1196,7 +1196,8 @@ redrawn from this run.
 In the whole ``.ci/run`` on 0fda7a6 (26 min 58 s, 6.7 cores busy on
 average) the power bench took 331 s and each frame run 198 to 229 s of wall
 time, each a single-threaded chain, against 300 s and 180 s. A second run on
-bad1d0d (23 min 19 s) gave 314 s and 161 to 194 s. On its own
+bad1d0d (23 min 19 s) gave 314 s and 161 to 194 s, and a third on 6f02d6a
+(22 min 12 s) 326 s and 142 to 157 s. On its own
 the power bench went from 504 to 374 CPU seconds at tt with device bypass
 in both decks, the late start of the logic deck and the logic tolerances of
 entry 1.65 (``signoff sim ... power --corner tt``, machine loaded by other

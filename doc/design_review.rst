@@ -380,12 +380,12 @@ or test that now covers it. A run named here is a bench of
      - the trim code printed by the frame and delay_line benches at
        every corner.
 
-The whole ``.ci/run`` on a clean clone of 0fda7a6 with an empty HOME took
-26 min 58 s on the 8-core machine and ended SIGNOFF PASS on all four
-configurations, and a second one on bad1d0d (documents only on top) took
-23 min 19 s with the same figures. In those runs each bench is a
-single-threaded chain of processes, so its wall time bounds its CPU time.
-The power bench took 331 and 314 s, against a third of its 15-minute
-time-out (300 s), and a frame run took 198 to 229 s and 161 to 194 s,
-against 180 s. Both budgets are missed by a few percent on the loaded
-machine (design notes, entry 1.68).
+Three whole ``.ci/run`` runs on clean clones with an empty HOME ended
+SIGNOFF PASS on all four configurations with the same figures: 26 min 58 s
+on 0fda7a6, 23 min 19 s on bad1d0d and 22 min 12 s on 6f02d6a (a clone
+beside the project, where the lock is compared), on the 8-core machine. In
+those runs each bench is a single-threaded chain of processes, so its wall
+time bounds its CPU time. The power bench took 331, 314 and 326 s, against
+a third of its 15-minute time-out (300 s), so that budget is missed. A frame
+run took 198 to 229 s, 161 to 194 s and 142 to 157 s, against 180 s, so it
+holds only in the last run (design notes, entry 1.68).
