@@ -1207,3 +1207,29 @@ deck itself (135 to 185 s for 207 us at a 20 ns step limit) and the trim
 search (15 to 25 s, eight runs of the delay line). The receiver deck at
 reltol 1e-3 lost a clock edge, so its tolerance stays. The trim search could
 find its code in three or four runs by bisection; that was not built.
+
+1.69 Trim search and logic replay CPU
+-------------------------------------
+
+The trim search ran eight transients of 15 us, each starting the supply
+and the bias again. It now runs one transient of 52 us: the bias settles
+once, the line is launched once for each code at 5 us spacing, and the
+trim lines step to the next code halfway between launches, with the line
+at rest. On the recorded headers of the whole run on 6f02d6a the delays of
+all eight codes moved by 1.4 ns or less at tt, ss_cold and ff_hot, the same
+codes were chosen, and the search took about 10 s against 19 s.
+
+The logic deck of the power bench took 135 CPU seconds at a truncation
+error factor (trtol) of 20, out of 311 s for the bench. At 40 it took
+115 s, decoded the same bytes and read the logic at 0.327 uW against
+0.320 uW. At 100 it took 91 s, but the kit cells' flip-flops lost their
+state and the decoder raised code_error after the J K, and with reltol
+1e-3 and a charge tolerance of 1e-16 it also strobed no byte. Gear
+integration at reltol 1e-4 took 188 s. The bench keeps 40. The receiver
+deck at trtol 20 took 121 against 164 s, but its sampling flip-flop then
+recorded wrong data, and a maximum step of 50 or 100 ns instead of 20 ns
+saved nothing, because the step is set by the truncation error, so the
+receiver deck is unchanged. With both changes the power bench took
+240 CPU seconds at tt (``signoff sim signoff/prolux.toml power --corner
+tt``, user and system time of the whole chain) and the three frame runs at
+tt took 432 s together, 144 s a run.

@@ -345,7 +345,10 @@ or test that now covers it. A run named here is a bench of
        replay was a PWL of every recorded time point.
      - major
      - The replay is driven by two points an edge of rx_clk and rx_data,
-       and the logic deck runs at a 1 us step and reltol 1e-3.
+       starts one idle symbol ahead of the window, and runs at a 1 us
+       print step with device bypass and a truncation error factor of 40,
+       at the project's reltol of 1e-4 (at 1e-3 the decoder lost every
+       byte).
      - active_power at tt; its CPU time is given below the table.
    * - 24
      - 2 uA of ambient rising in 1 us in the middle of the frame held

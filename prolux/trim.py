@@ -15,7 +15,10 @@ TRIM_VDD = 1.8
 # from 0 and the first pulse waits for the line bias to settle.
 RAMP_TIME = 2e-6
 LAUNCH = 12e-6
-STOP = 15e-6
+
+# One run settles the bias once and then launches a pulse for each code. The
+# trim lines change halfway between launches, with the line at rest.
+SPACING = 5e-6
 
 LINE_BLOCKS = ("prolux_bias", "prolux_delay")
 
@@ -71,34 +74,43 @@ clogic_data rx_data 0 {receiver.DATA_LOAD}
 """
 
 
+def launch_time(code):
+    return LAUNCH + code * SPACING
+
+
+def trim_pwl(bit):
+    """One trim line over the run, stepping halfway between launches."""
+    points = [(0.0, (CODES[0] >> bit) & 1)]
+    for code in CODES[1:]:
+        step = launch_time(code) - SPACING / 2
+        points += [(step, points[-1][1]), (step + 5e-9, (code >> bit) & 1)]
+    return " ".join(f"{time:.4e} {level * TRIM_VDD}" for time, level in points)
+
+
 def deck(header_text, netlist_path):
-    """The delay line alone, fed from the bias, one transient per code."""
+    """The delay line alone, fed from the bias, one launch per code."""
     half = TRIM_VDD / 2
-    runs = []
+    drive = [f"0 {TRIM_VDD}"]
+    measures = []
     for code in CODES:
-        bits = [(code >> k) & 1 for k in range(3)]
-        runs.append(
-            f"alter vtrim0 dc = {bits[0] * TRIM_VDD}\n"
-            f"alter vtrim1 dc = {bits[1] * TRIM_VDD}\n"
-            f"alter vtrim2 dc = {bits[2] * TRIM_VDD}\n"
-            f"tran 2n {STOP:.3e} 0 10n\n"
-            f"meas tran td_rise trig v(rx_pulse) val={half} rise=1 td={LAUNCH - 1e-6:.3e} "
-            f"targ v(rx_clk) val={half} rise=1 td={LAUNCH - 1e-6:.3e}\n"
-            f"echo \"td_code{code} = $&td_rise\"\n"
-            "let td_rise = -1\n"
-            "destroy all\n")
+        launch = launch_time(code)
+        drive.append(f"{launch:.4e} {TRIM_VDD} {launch + 5e-9:.4e} 0 "
+                     f"{launch + 1.5e-6:.4e} 0 {launch + 1.505e-6:.4e} {TRIM_VDD}")
+        measures.append(
+            f"meas tran td_code{code} trig v(rx_pulse) val={half} rise=1 td={launch - 1e-6:.3e} "
+            f"targ v(rx_clk) val={half} rise=1 td={launch - 1e-6:.3e}\n"
+            f"echo \"td_code{code} = $&td_code{code}\"\n")
+    stop = launch_time(CODES[-1]) + SPACING
     # The drive is inverted once, so the line input rises when vin falls.
-    drive = (f"0 {TRIM_VDD} {LAUNCH:.4e} {TRIM_VDD} {LAUNCH + 5e-9:.4e} 0 "
-             f"{LAUNCH + 1.5e-6:.4e} 0 {LAUNCH + 1.505e-6:.4e} {TRIM_VDD}")
     return (
         "* delay trim search\n"
         + spice.trim_header(header_text, TRIM_TEMP, TRIM_VDD)
         + block_includes(netlist_path)
-        + line_circuit("{vdd}", drive)
-        + "vtrim0  trim0 0 0\nvtrim1  trim1 0 0\nvtrim2  trim2 0 0\n"
+        + line_circuit("{vdd}", " ".join(drive))
+        + "".join(f"vtrim{bit}  trim{bit} 0 pwl({trim_pwl(bit)})\n" for bit in range(3))
         + ".save v(rx_pulse) v(rx_clk)\n"
         + ".option method=gear\n"
-        + ".control\n" + "".join(runs) + ".endc\n.end\n")
+        + f".control\ntran 2n {stop:.3e} 0 10n\n" + "".join(measures) + ".endc\n.end\n")
 
 
 def search(header_text, netlist_path, folder):

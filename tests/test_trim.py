@@ -6,7 +6,8 @@ import re
 
 import pytest
 
-from prolux.trim import block_includes, choose_code, deck, defined_blocks, line_circuit
+from prolux.trim import (block_includes, choose_code, deck, defined_blocks, launch_time,
+                         line_circuit, trim_pwl)
 from prolux.spice import ROOT, trim_header, SimulationError
 
 
@@ -84,14 +85,31 @@ def test_defined_blocks_ignore_comments():
     assert defined_blocks(text) == {"prolux_delay"}
 
 
-def test_trim_deck_measures_after_the_settling_time(tmp_path):
+def test_trim_deck_measures_each_code_after_its_launch(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt prolux_bias a\n.ends\n.subckt prolux_delay b\n.ends\n")
     header = "* tt\n.temp 27\n.param vdd=1.8\n"
     text = deck(header, netlist)
-    assert text.count("meas tran td_rise") == 8
-    assert text.count("td=1.100e-05") == 16
-    assert "alter vtrim2 dc = 1.8" in text
+    assert text.count("meas tran td_code") == 8
+    assert text.count("td=1.100e-05") == 2
+    assert text.count("td=4.600e-05") == 2
+    assert text.count("tran 2n") == 1
+    assert "tran 2n 5.200e-05" in text
+
+
+def level_at(pwl, when):
+    values = [float(field) for field in pwl.split()]
+    points = list(zip(values[::2], values[1::2]))
+    return [level for time, level in points if time <= when][-1]
+
+
+def test_trim_lines_hold_each_code_at_its_launch():
+    for code in range(8):
+        launch = launch_time(code)
+        for bit in range(3):
+            expected = 1.8 if (code >> bit) & 1 else 0.0
+            assert level_at(trim_pwl(bit), launch - 1e-6) == expected
+            assert level_at(trim_pwl(bit), launch + 2e-6) == expected
 
 
 def pins(block):

@@ -15,13 +15,14 @@ OUTPUT_LOAD = "3f"
 
 # The logic is idle between clock edges, and ngspice caps its step at the
 # print step, so a fine step costs CPU and no accuracy (100 ns and 1 us give
-# 0.281 uW alike at tt). Device bypass, a truncation error factor of 20 and
-# an abstol of 0.1 nA take about a third off its CPU and read the logic 2 %
-# high (0.320 against 0.313 uW at tt), 0.06 % of the total. The kit cells
-# keep the project's reltol of 1e-4, because at 1e-3 the gate-level decoder
-# misses every byte of the frame.
+# 0.281 uW alike at tt). Device bypass, a truncation error factor of 40 and
+# an abstol of 0.1 nA take about half off its CPU and read the logic about
+# 4 % high (0.327 against 0.313 uW at tt), 0.1 % of the total. At a factor
+# of 100, or at a reltol of 1e-3, the kit cells' flip-flops lose their state
+# and the gate-level decoder misses every byte of the frame, so the project's
+# reltol of 1e-4 stays.
 LOGIC_STEP = "1u"
-LOGIC_OPTIONS = "trtol=20 abstol=1e-10"
+LOGIC_OPTIONS = "trtol=40 abstol=1e-10"
 
 # The logic deck starts one idle symbol ahead of the window with its reset,
 # so that it skips the supply ramp and the rest of the preamble.
