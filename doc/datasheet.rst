@@ -239,9 +239,9 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - transistors
    * - receiving the frame, logic included as kit cells
      - ≤ 20
-     - 13.43 (tt)
-     - 13.43
-     - 13.43
+     - 13.44 (tt)
+     - 13.44
+     - 13.44
      - uW
      - transistors
    * - 4 kB encoded payload over the pedestal, on the model
@@ -403,7 +403,7 @@ its extracted layout. Those rows are listed below.
 -------------------------
 
 Every generated table of this datasheet comes from one whole sign-off run,
-``.ci/run`` on a clean clone of 6f02d6a (``signoff run`` on each
+``.ci/run`` on a clean clone of 60bfbfe (``signoff run`` on each
 configuration in signoff/, the build folders under build/signoff/). The
 logic rows come from the RTL and the kit-cell netlist in Icarus and from the
 routed decoder. The model rows come from the real-number model, whose
@@ -434,33 +434,33 @@ must store this code per die and hold trim[2:0] static.
      - 927.6
      - 616.1
    * - 1
-     - 859.0
-     - **1046.3**
-     - 684.2
+     - 859.4
+     - **1046.2**
+     - 684.3
    * - 2
-     - 949.0
-     - 1162.7
-     - 751.1
+     - 949.1
+     - 1162.5
+     - 751.5
    * - 3
-     - **1041.3**
-     - 1281.5
+     - **1041.4**
+     - 1281.1
      - 820.0
    * - 4
-     - 1131.0
-     - 1398.8
+     - 1130.8
+     - 1398.4
      - 885.3
    * - 5
      - 1220.5
-     - 1515.1
-     - 951.5
+     - 1514.3
+     - 951.7
    * - 6
      - 1308.8
-     - 1629.4
-     - **1017.9**
+     - 1628.6
+     - **1017.4**
    * - 7
-     - 1399.1
-     - 1745.6
-     - 1084.0
+     - 1399.0
+     - 1744.2
+     - 1084.2
 
 .. end of generated: trim
 
@@ -637,10 +637,10 @@ share over the frame, from the power bench of the run in section 6.1 (tt,
      - 3.43
      - 26 %
    * - prolux_decoder as kit cells
-     - 0.32
+     - 0.33
      - 2 %
    * - total
-     - 13.43
+     - 13.44
      - 100 %
 
 .. end of generated: power

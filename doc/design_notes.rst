@@ -1232,4 +1232,6 @@ saved nothing, because the step is set by the truncation error, so the
 receiver deck is unchanged. With both changes the power bench took
 240 CPU seconds at tt (``signoff sim signoff/prolux.toml power --corner
 tt``, user and system time of the whole chain) and the three frame runs at
-tt took 432 s together, 144 s a run.
+tt took 432 s together, 144 s a run. The frame runs at ss_cold and ff_hot,
+measured the same way beside other runs, took 387 and
+375 CPU seconds for three runs each, 123 to 135 s of wall time a run.

@@ -385,10 +385,18 @@ or test that now covers it. A run named here is a bench of
 
 Three whole ``.ci/run`` runs on clean clones with an empty HOME ended
 SIGNOFF PASS on all four configurations with the same figures: 26 min 58 s
-on 0fda7a6, 23 min 19 s on bad1d0d and 22 min 12 s on 6f02d6a (a clone
-beside the project, where the lock is compared), on the 8-core machine. In
-those runs each bench is a single-threaded chain of processes, so its wall
-time bounds its CPU time. The power bench took 331, 314 and 326 s, against
-a third of its 15-minute time-out (300 s), so that budget is missed. A frame
-run took 198 to 229 s, 161 to 194 s and 142 to 157 s, against 180 s, so it
-holds only in the last run (design notes, entry 1.68).
+on 0fda7a6, 23 min 19 s on bad1d0d and 22 min 12 s on 6f02d6a, on the
+8-core machine. In those runs the power bench took 331, 314 and 326 s of
+wall time, against a third of its 15-minute time-out (300 s), and a frame run
+142 to 229 s, against 180 s. The trim search then became one transient and
+the logic replay took a truncation error factor of 40 (design notes, entry
+1.69). Measured with ``/usr/bin/time`` on 60bfbfe (power and tt alone,
+ss_cold and ff_hot beside other runs), the power bench
+took 240 CPU seconds at tt, and the nine frame runs 432, 387 and 375 CPU
+seconds at tt, ss_cold and ff_hot, three runs each, with 123 to 145 s of
+wall time a run. The whole ``.ci/run`` on a clean clone of 60bfbfe beside
+the project took 23 min 42 s and ended SIGNOFF PASS on all four
+configurations, the lock compared. In it the power bench took 232 s of wall
+time. Its frame runs took 330 to 374 s of wall time, because a mismatch run
+of the dark bench was started on the same machine while they ran, so those
+wall times do not bound their CPU time.

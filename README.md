@@ -139,7 +139,7 @@ extracted layout, with the blocks around it as schematics.
 
 Each table below was generated from the report of the run named above it. The status column gives, as signoff reports it, whether a figure comes from the schematic or from an extracted layout. Where it says only met or missed, the figure comes from the drawn block's extracted netlist.
 
-`signoff run signoff/prolux.toml (.ci/run, clean clone of 6f02d6a beside the project)`
+`signoff run signoff/prolux.toml (.ci/run, clean clone of 60bfbfe beside the project)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ Each table below was generated from the report of the run named above it. The st
 | TIA loop with the photodiode junction, dark and at full photocurrent | at least 45 | 63.12 | deg | ss_cold iph=2.9e-06 | 63.12 | 71.88 | met on the schematic |
 | resistively fed-back second stage loop | at least 45 | 92.73 | deg | ss_cold | 92.73 | 97.36 | met on the schematic |
 | bias current within 5 % of final, from the start of a supply ramp | at most 20 | 15.096 | us | ss_cold tramp=1e-05 | 5.8333 | 15.096 | met on the schematic |
-| receiving the frame, logic included as kit cells | at most 20 | 13.427 | uW | tt ipeak=9e-07 pedestal=0 | 13.427 | 13.427 | met on the schematic |
+| receiving the frame, logic included as kit cells | at most 20 | 13.435 | uW | tt ipeak=9e-07 pedestal=0 | 13.435 | 13.435 | met on the schematic |
 | 4 kB encoded payload over the pedestal, on the model | at most 0 | 0 | bits | tt ipeak=9e-07 pedestal=2e-06 | 0 | 0 | met on the schematic |
 | recovered pulse widths, model against transistors, on the 40-bit frame | at most 40 | 13.1 | ns | ss_cold ipeak=9e-07 pedestal=2e-06 | 9.9 | 13.1 | met on the schematic |
 | self-checking bench of the start search and 4B/5B decoder | at most 0 | 0 | checks | tt | 0 | 0 | met |
