@@ -1220,7 +1220,8 @@ all eight codes moved by 1.4 ns or less at tt, ss_cold and ff_hot, the same
 codes were chosen, and the search took about 10 s against 19 s.
 
 The logic deck of the power bench took 135 CPU seconds at a truncation
-error factor (trtol) of 20, out of 311 s for the bench. At 40 it took
+error factor (trtol) of 20, out of about 320 s for the bench (its trim
+search, receiver deck and logic deck run alone at tt). At 40 it took
 115 s, decoded the same bytes and read the logic at 0.327 uW against
 0.320 uW. At 100 it took 91 s, but the kit cells' flip-flops lost their
 state and the decoder raised code_error after the J K, and with reltol
