@@ -11,12 +11,11 @@ vs2     vdd_s2  0 dc {vdd} pwl(0 0 2u {vdd})
 vlim    vdd_lim 0 dc {vdd} pwl(0 0 2u {vdd})
 
 * The delay line's reference is taken alone from its schematic, because vbpd
-* exists only with its diode and a whole idle line slows the run. vline and
-* vcore meter the two unit currents sent to the stage 2 offset mirrors.
-xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn core_out prolux_bias
+* exists only with its diode and a whole idle line slows the run. vline
+* meters the unit current sent to the stage 2 offset mirror.
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
 xref    vdd 0 vbpd vbnd vsw vswn line_out prolux_delayref
 vline   line_out offset_line dc 0
-vcore   core_out offset_core dc 0
 .include $ROOT/spice/prolux_delayref.spice
 
 * ---- Photodiode, dark -----------------------------------------------------------
@@ -29,7 +28,7 @@ xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
 * inverter input against the loop exactly as a fast input step would, so
 * sweeping it finds the input that turns rx_pulse on.
 xtia    pd pd tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_fb s2_out vdd_s2 0 vbn offset_line offset_core prolux_stage2
+xstage2 tia_out s2_in s2_fb s2_out vdd_s2 0 vbn offset_line prolux_stage2
 vstep   s2_in s2_fb dc 0 ac 1
 xlimit  s2_out rx_pulse vdd_lim 0 vbp vbn prolux_limiter
 
@@ -42,7 +41,7 @@ cdelay  rx_pulse 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(s2_in) v(s2_out) v(rx_pulse) i(vs2) i(vlim) i(vstep) i(vline) i(vcore)
+save v(vdd) v(s2_in) v(s2_out) v(rx_pulse) i(vs2) i(vlim) i(vstep) i(vline)
 
 * ---- Idle level and currents ----------------------------------------------------
 
@@ -67,10 +66,8 @@ echo "limiter_ua = $&limiter_ua"
 op
 let s2_op_v         = v(s2_in)
 let line_current_na = 1e9*i(vline)
-let core_current_na = 1e9*i(vcore)
 echo "s2_op_v = $&s2_op_v"
 echo "line_current_na = $&line_current_na"
-echo "core_current_na = $&core_current_na"
 let half = 0.5*v(vdd)
 set half_text = "$&half"
 dc vstep -0.1 0.3 1m

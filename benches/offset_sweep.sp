@@ -26,7 +26,7 @@ vdd     vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 
 * The delay line's reference is taken alone from its schematic, because vbpd
 * exists only with its diode and a whole idle line slows the run.
-xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn offset_core prolux_bias
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
 xref    vdd 0 vbpd vbnd vsw vswn offset_line prolux_delayref
 .include $ROOT/spice/prolux_delayref.spice
 
@@ -72,7 +72,7 @@ vlight   light 0 pwl(
 * ---- Front end ------------------------------------------------------------------
 
 xtia    pd pd tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_fb s2_out vdd 0 vbn offset_line offset_core prolux_stage2
+xstage2 tia_out s2_in s2_fb s2_out vdd 0 vbn offset_line prolux_stage2
 vstep   s2_in s2_fb dc 0
 ioffset s2_in 0 dc 0
 xlimit  s2_out rx_pulse vdd 0 vbp vbn prolux_limiter

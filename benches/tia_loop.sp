@@ -9,7 +9,7 @@ vdd     vdd 0 {vdd}
 
 * The delay line's reference is taken alone from its schematic, because vbpd
 * exists only with its diode and a whole idle line slows the run.
-xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn offset_core prolux_bias
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
 xref    vdd 0 vbpd vbnd vsw vswn offset_line prolux_delayref
 
 * ---- Photodiode -----------------------------------------------------------------
@@ -27,7 +27,7 @@ iprobe  0 pd dc 0 ac 0
 * ---- Amplifier and its load -----------------------------------------------------
 
 xtia    pd pdfb tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_in s2_out vdd 0 vbn offset_line offset_core prolux_stage2
+xstage2 tia_out s2_in s2_in s2_out vdd 0 vbn offset_line prolux_stage2
 xlimit  s2_out rx_pulse vdd 0 vbp vbn prolux_limiter
 cw_tia  tia_out 0 3f
 

@@ -131,9 +131,15 @@ The photocurrent leaves pd into the substrate, so the TIA (an inverter starved
 on its NMOS side, with res_high_po feedback and a MIM capacitor across it)
 sources it from its PMOS side. The coupling capacitor removes the ambient
 pedestal. Stage 2, a resistively fed-back inverter, rests at the first limiter
-stage's threshold by construction, and a small current drawn from its input
-sets a slicing offset of a few mV that holds rx_pulse low in the dark. Five
-starved inverters bring the signal to logic levels.
+stage's threshold by construction. A small current drawn from its input,
+I_p / 32 of the delay reference, sets a slicing offset that holds rx_pulse
+low in the dark. I_p is V_sw / R, and R2 is the same resistor type as R,
+so I_off R2 follows V_sw and changes little with process, supply and
+temperature. In the dark, stage 2's output rests 41.6 to 68.9 mV above the
+limiter's threshold (3.9 to 12.6 mV referred to stage 2's input) at every
+crossing of the three processes with -40, 27 and 85 C and 1.62 and 1.98 V
+(dark bench, extracted TIA, stage 2 and delay line). Five starved inverters
+bring the signal to logic levels.
 
 A rising edge of rx_pulse sets the launch flip-flop, whose output runs through
 four timing stages, each followed by a sense stage. Each timing stage charges
@@ -656,7 +662,7 @@ The TIA, stage 2 and the delay line are drawn by klayout.db scripts in layout/
 and pass DRC and LVS in their own sign-off configurations. The delay line's
 base and trim capacitors are identical 4 um MIM units in one orientation, and
 the reference's replica, diodes and followers sit in the same rows as the
-line's source units. Stage 2's offset mirrors are rows of identical units,
+line's source units. Stage 2's offset mirror is one row of identical units,
 diode and output units interleaved, with a dummy at each end. The sizes of
 the drawn blocks (cell boxes of ``make layout``) are listed below.
 

@@ -1236,3 +1236,85 @@ tt``, user and system time of the whole chain) and the three frame runs at
 tt took 432 s together, 144 s a run. The frame runs at ss_cold and ff_hot,
 measured the same way beside other runs, took 387 and
 375 CPU seconds for three runs each, 123 to 135 s of wall time a run.
+
+1.70 Slicing offset at fast transistors and -40 C
+-------------------------------------------------
+
+With fast transistors and low passives at -40 C, a crossing that the
+sign-off corners and the crossings of entries 1.40 and 1.45 never ran, the
+frame at 0.9 uA with no pedestal gave 32 bit errors and no decoded byte at
+1.62 and at 1.98 V, and the sampling margin at 1.62 V was -294.1 ns
+(``signoff sim signoff/prolux.toml frame sampling --samples 0 --corner
+ff_hot --at temp=-40 --at vdd=1.62,1.98``, extracted core), where the
+narrowest received one was 0.68 us wide. The rows frame_fast_cold and
+sampling_fast_cold were added first and missed on that circuit.
+
+The cause was the offset generator of entry 1.63, I_p / 4 less I_c / 2 plus
+I_c / 20. Its weights were fitted at tt, ss_cold and ff_hot only, where
+process and temperature move together. I_p = V_sw / R falls with
+temperature and the core current rises, so their difference is a steep
+function of temperature alone. The dark bench at the eighteen crossings of
+the three processes with -40, 27 and 85 C and 1.62 and 1.98 V (``signoff
+sim ... dark --samples 0``, extracted) gave 27 to 33 nA of offset current at
+-40 C and -5.0 to 1.5 nA at 85 C, whatever the process. The sampling bench
+read stage 2's output 115 to 125 mV above the limiter threshold at -40 C
+and -3 to 23 mV at 85 C. Fast transistors at -40 C meet the largest offset
+with the smallest stage 2 gain (5.6 against 7.8 at tt), so the slicing
+level sat near 60 % of the pulse there. At 85 C the offset was too small
+instead. The dark margin above six noise estimates was -1.58 mV at ss and
+85 C, 1.98 V, and -1.49 and -1.19 mV at tt and 85 C, so rx_pulse could
+rise in the dark at those crossings.
+
+The offset band was swept at the twelve crossings of the three processes
+with -40 and 85 C and both supply limits (``make offset-band`` with the
+crossing's temperature and supply added, schematic). At most crossings the
+received widths move by 3 to 8 ns for each nA of offset current. At -40 C
+the widths are centred on t_d at 14 to 22 nA, while at 85 C and 1.98 V every
+nA shortens the ones, by 35 to 56 ns a nA above 12 nA with fast transistors.
+A current that neither changes sign nor grows several-fold with temperature,
+and falls a little towards 85 C, therefore holds every crossing. I_off is now I_p / 32, drawn by one mirror of eight diode
+units and four output units in series, interleaved in one row between
+dummies. It falls by 15 to 23 % from -40 to 85 C, and
+I_off R2 keeps a fixed share of V_sw because R2 and R are both res_high_po.
+The core unit sent to stage 2, its turnaround mirror, the PMOS return
+mirror and the trim units are gone, and stage 2 was redrawn (DRC and LVS
+clean, antenna check 0).
+
+On the extracted core, the offset current is 7.3 to 10.2 nA at the
+eighteen crossings, stage 2's output rests 41.6 to 68.9 mV above the
+limiter threshold, and the dark margin above six noise estimates is 2.89 to
+11.08 mV (dark bench, as above). The sampling margins at the twelve
+crossings of the three processes with -40 and 85 C and both supply limits
+are given in the table below (sampling bench, extracted, trim code of the
+process at 27 C and 1.8 V).
+
+==========  ==================  ==================  ==================  ==================
+Process     -40 C, 1.62 V (ns)  -40 C, 1.98 V (ns)  85 C, 1.62 V (ns)   85 C, 1.98 V (ns)
+==========  ==================  ==================  ==================  ==================
+ss          372.8 (428.6)       415.6 (387.5)       320.0 (343.6)       242.9 (280.3)
+tt          374.3 (342.6)       404.0 (311.0)       325.6 (363.8)       259.3 (332.0)
+ff          369.2 (-294.1)      416.5 (none)        373.5 (417.0)       258.1 (330.7)
+==========  ==================  ==================  ==================  ==================
+
+The figures in parentheses are those of the old generator. Its run at ff,
+-40 C and 1.98 V gave no figure (entry 1.71). Over 2 uA of pedestal, ff at
+-40 C gives 373.9 and 419.6 ns, and the frame decodes with 0 bit errors at
+both supplies with and without the pedestal. The hot crossings at 1.98 V
+lose 30 to 70 ns against the old generator, which drew no current there.
+
+1.71 Slicing sweep of the sampling bench in its own deck
+--------------------------------------------------------
+
+The sampling bench swept its break source between stage 2 and the limiter
+after the transient, in the same deck. With fast transistors at -40 C and
+1.98 V, rx_pulse crossed five to seven times in that sweep, with either
+generator, and the bench gave no figure. At those points the operating point
+had failed, ngspice fell back to a transient operating point, and the
+solution it took had stage 2's input near 0.47 V and its output at the rail.
+The sweep now runs in a deck of its own, in the dark at the final supply,
+with the delay line's input tied low so that its flip-flops keep one state,
+and the bench refuses a sweep whose log shows such a fallback. At that
+crossing it then crossed once, at 59 mV. At ff, -40 C and 1.62 V the sweep
+took 107 s of wall time, against 119 s for the same deck with the line's
+input free, run side by side, and both crossed at 48 mV. The transient runs
+on the top level without the break source.

@@ -229,8 +229,11 @@ unless another configuration is named.
      - No single bias current keeps I_off R2 / (1 + A2) inside the band at
        every corner.
      - major
-     - I_off is a weighted sum of a V_sw / R copy and a constant-gm copy,
-       each weight a count of identical units.
+     - I_off is I_p / 32, one share of V_sw / R. A signed sum of a V_sw / R
+       copy and a core copy, fitted at the three corners, lost the frame
+       at a crossing (case L1 of section 5). At 85 C and 1.98 V the
+       narrowest one is now 1.33 to 1.36 us, below the band, with a
+       sampling margin of 242.9 ns or more (design notes, entry 1.70).
      - dark_offset_corners at every corner, dark_offset over 30 samples at
        tt, and the crossings run recorded in the design notes.
    * - 16
@@ -270,11 +273,10 @@ or test that now covers it. A run named here is a bench of
        dummies, so a 1 % systematic error in one copy moved the offset by
        0.38 mV.
      - critical
-     - Each block sends stage 2 one unit current into a diode of its own
-       (I_p from the delay reference, a core unit from the bias). Stage 2
-       draws I_p / 4 less I_c / 2 plus a trim of I_c / 20 from rows of
-       identical units, diode and output units interleaved with a dummy at
-       each end, and is redrawn with them (design notes, entry 1.63).
+     - The delay reference sends stage 2 one unit of I_p into a diode of
+       its own. Stage 2 draws I_p / 32 from one row of identical units,
+       diode and output units interleaved with a dummy at each end, and is
+       redrawn with it (design notes, entries 1.63 and 1.70).
      - dark_offset_corners at 1.0 mV at every corner and dark_offset at
        1.0 mV over 30 samples at tt, on the extracted stage 2.
    * - 18
@@ -400,3 +402,25 @@ configurations, the lock compared. In it the power bench took 232 s of wall
 time. Its frame runs took 330 to 374 s of wall time, because a mismatch run
 of the dark bench was started on the same machine while they ran, so those
 wall times do not bound their CPU time.
+
+5. Cases from later runs
+========================
+
+The table below gives a fault found after the review of the drawn core,
+with its fix and the rows that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Fast transistors at -40 C lost the frame. The offset, I_p / 4 less
+       I_c / 2, reached 30 nA there.
+     - critical
+     - I_off is I_p / 32 (design notes, entry 1.70).
+     - frame_fast_cold and sampling_fast_cold.

@@ -87,16 +87,16 @@ line). Section 4 describes the runs.
 Parameter               Unit   Default  Source
 ======================  =====  =======  ==============================================
 STEP_NS                 ns     10       model step, a whole number of ns
-TRANSIMPEDANCE_OHM      Ohm    71.7e3   front-end run, tia_out against the light
+TRANSIMPEDANCE_OHM      Ohm    71.9e3   front-end run, tia_out against the light
 TIA_TAU_NS              ns     15.7     front-end run, tia_out against the light
 COUPLING_GAIN           1      0.96     front-end run, s2_in against tia_out and s2_out
 FEEDBACK_TAU_NS         ns     16300    front-end run, s2_in against tia_out and s2_out
-STAGE2_GAIN             1      7.18     front-end run, s2_out against s2_in where settled
-FALL_SLEW_V_PER_US      V/us   1.21     front-end run, pulse edges
-RISE_SLEW_V_PER_US      V/us   3.66     front-end run, pulse edges
-SLICE_OFFSET_MV         mV     8.85     front-end run, sweep of the limiter input
-PULSE_RISE_DELAY_NS     ns     151      front-end run, pulse edges
-PULSE_FALL_DELAY_NS     ns     199      front-end run, pulse edges
+STAGE2_GAIN             1      6.96     front-end run, s2_out against s2_in where settled
+FALL_SLEW_V_PER_US      V/us   1.10     front-end run, pulse edges
+RISE_SLEW_V_PER_US      V/us   3.26     front-end run, pulse edges
+SLICE_OFFSET_MV         mV     6.98     front-end run, sweep of the limiter input
+PULSE_RISE_DELAY_NS     ns     142      front-end run, pulse edges
+PULSE_FALL_DELAY_NS     ns     194      front-end run, pulse edges
 TD_CODE0_NS             ns     771      trim search and the delay line at the corner
 TD_STEP_NS              ns     90.3     trim search and the delay line at the corner
 CLOCK_HIGH_NS           ns     936      delay line at the corner

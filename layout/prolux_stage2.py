@@ -31,21 +31,14 @@ SPINE_X    = 50.1      # s2_in
 HELD_X     = 51.0      # held-on gates to vss
 INPUT_X    = 51.9      # input gate contacts
 
-# Offset mirrors, one row each, units of w=2 l=8 on a 2.8 um pitch
-COLUMN_X   = 2.5       # first NMOS and PMOS column
+# Offset mirror, one row of w=2 l=8 units on a 2.8 um pitch
+COLUMN_X   = 2.5       # first column
 COLUMN     = 2.8
-CORE_X     = 31.1      # first column of the core current mirror
+DIODES     = (1, 4, 5, 6, 7, 8, 9, 12)
 NMOS_TRACK = (10.2, 10.8, 11.4, 12.0)
-PMOS_Y     = 13.2      # bottom of the PMOS diffs
-PMOS_TRACK = (22.4, 23.0)
 GEN_VDD    = (23.6, 24.2)
-RETURN_X   = 47.0      # core_return riser
-CORE_PIN_X = 45.5      # offset_core down to its pin
 VDD_X      = 48.5      # vdd riser to the inverter row
 EDGE_X     = 0.75      # left ties
-TRIM_X     = 27.0      # left end of the I_c / 20 units
-TRIM_Y     = (14.0, 16.4, 18.8)
-TRIM_TIE   = (21.1, 21.6)
 
 # Light shield ties, met1 pads hung below the vss rail
 SHIELD_TIE = 1.6
@@ -212,125 +205,43 @@ def offset_mirrors(drawing):
     vdd_y = sum(GEN_VDD) / 2
     level = dict(zip(("vss", "middle", "gate", "s2_in"), NMOS_TRACK))
 
-    # ---- I_p / 4 mirror ------------------------------------------------------
+    # ---- I_p / 32 mirror -----------------------------------------------------
 
-    # dummy, xmno1, xmno2, xmnd1 to xmnd4, xmno3, xmno4, dummy
-    line_x = [COLUMN_X + COLUMN * k for k in range(10)]
-    line, line_gate = mirror_row(drawing, "nfet_01v8", line_x, DIFF_Y, None,
-                                 [(1, 2), (3, 4), (5, 6), (7, 8)])
-    tops = {0: "vss", 1: "s2_in", 2: "middle", 3: "gate", 4: "vss", 5: "gate", 6: "vss",
-            7: "middle", 8: "vss", 9: "vss"}
+    # dummy, xmnd1, xmno1, xmno2, xmnd2 to xmnd7, xmno3, xmno4, xmnd8, dummy
+    line_x = [COLUMN_X + COLUMN * k for k in range(14)]
+    line, line_gate = mirror_row(drawing, "nfet_01v8", line_x, DIFF_Y, None, [(2, 3), (10, 11)])
+    tops = {0: "vss", 2: "s2_in", 3: "middle", 10: "middle", 11: "vss", 13: "vss"}
+    tops.update({column: "gate" for column in DIODES})
     for column, net in tops.items():
         stub(drawing, line[column].top, level[net])
-    gap_contact(drawing, (line_x[4] + line_x[5]) / 2, line_gate, level["gate"])
+    gap_contact(drawing, (line_x[6] + line_x[7]) / 2, line_gate, level["gate"])
 
-    # ---- Core current turned around ------------------------------------------
-
-    # dummy, xmcd1, xmco1, xmco2, xmcd2, dummy; every source on vss
-    core_x = [CORE_X + COLUMN * k for k in range(6)]
-    core, core_gate = mirror_row(drawing, "nfet_01v8", core_x, DIFF_Y, None, [])
-    for device in core:
-        strip = device.bottom
+    # diode and dummy sources straight down to the rail
+    for column in DIODES + (0, 13):
+        strip = line[column].bottom
         drawing.rect("met1", box(strip.left, VSS_RAIL[1] - 0.3, strip.right, strip.top))
-    for device in (line[0], line[-1]):
-        strip = device.bottom
-        drawing.rect("met1", box(strip.left, VSS_RAIL[1] - 0.3, strip.right, strip.top))
-    tops = {0: "vss", 1: "middle", 2: "gate", 3: "gate", 4: "middle", 5: "vss"}
-    for column, net in tops.items():
-        stub(drawing, core[column].top, level[net])
-    gap_contact(drawing, (core_x[0] + core_x[1]) / 2 + COLUMN, core_gate, level["middle"])
 
-    # NMOS dummies: arms out to ties on vss
-    for cx, reach in ((EDGE_X, line_x[0]), ((line_x[-1] + core_x[0]) / 2, None),
-                      (core_x[-1] + 1.6, core_x[-1])):
-        if reach is None:
-            drawing.rect("poly", box(line_x[-1], line_gate[0], core_x[0], line_gate[0] + 0.3))
-            drawing.rect("poly", box(cx - 0.15, line_gate[0], cx + 0.15, sum(line_gate) / 2))
-        else:
-            drawing.rect("poly", box(min(cx, reach), sum(line_gate) / 2 - 0.15,
-                                     max(cx, reach), sum(line_gate) / 2 + 0.15))
+    # dummies: arms out to ties on vss
+    for cx, reach in ((EDGE_X, line_x[0]), (line_x[-1] + 1.6, line_x[-1])):
+        drawing.rect("poly", box(min(cx, reach), sum(line_gate) / 2 - 0.15,
+                                 max(cx, reach), sum(line_gate) / 2 + 0.15))
         dummy_tie(drawing, cx, line_gate, vss_y)
+    drawing.rect("nsdm", box(line_x[0] - 1.125, DIFF_Y - 0.125, line_x[-1] + 1.125, DIFF_Y + 8.58 + 0.125))
 
-    # ---- NMOS tracks -----------------------------------------------------------
+    # ---- Tracks --------------------------------------------------------------
 
-    horizontal(drawing, "met2", level["vss"], EDGE_X, core_x[-1] + 0.15, 0.3)
+    horizontal(drawing, "met2", level["vss"], EDGE_X, line_x[-1] + 0.15, 0.3)
     via1(drawing, EDGE_X, level["vss"])
     vertical(drawing, "met1", EDGE_X, vss_y, level["vss"], 0.3)
-    horizontal(drawing, "met2", level["middle"], line_x[2] - 0.15, line_x[7] + 0.15, 0.3)
-    horizontal(drawing, "met2", level["gate"], 0.0, line_x[5] + 0.15, 0.3)
-    horizontal(drawing, "met2", level["s2_in"], line_x[1] - 0.15, SPINE_X + 0.15, 0.32)
+    horizontal(drawing, "met2", level["middle"], line_x[3] - 0.15, line_x[10] + 0.15, 0.3)
+    horizontal(drawing, "met2", level["gate"], 0.0, line_x[12] + 0.15, 0.3)
+    horizontal(drawing, "met2", level["s2_in"], line_x[2] - 0.15, SPINE_X + 0.15, 0.32)
     pin(drawing, "met2", box(0.0, level["gate"] - 0.15, 0.6, level["gate"] + 0.15), "offset_line")
 
-    # offset_core on the middle level, down to the bottom edge in met3
-    offset_core = level["middle"]
-    horizontal(drawing, "met2", offset_core, core_x[1] - 0.15, CORE_PIN_X + 0.2, 0.3)
-    via(drawing, box(CORE_PIN_X - 0.2, offset_core - 0.2, CORE_PIN_X + 0.2, offset_core + 0.2), "met2", "met3")
-    vertical(drawing, "met3", CORE_PIN_X, 0.0, offset_core + 0.2, 0.4)
-    pin(drawing, "met3", box(CORE_PIN_X - 0.2, 0.0, CORE_PIN_X + 0.2, 0.6), "offset_core")
+    # ---- vdd -----------------------------------------------------------------
 
-    # core_return on the gate level, over to its riser
-    core_return = level["gate"]
-    horizontal(drawing, "met2", core_return, core_x[2] - 0.15, RETURN_X + 0.2, 0.3)
-    via(drawing, box(RETURN_X - 0.2, core_return - 0.2, RETURN_X + 0.2, core_return + 0.2), "met2", "met3")
-    drawing.rect("nsdm", box(line_x[0] - 1.125, DIFF_Y - 0.125, core_x[-1] + 1.125, DIFF_Y + 8.58 + 0.125))
-
-    # ---- I_c / 20 trim ----------------------------------------------------------
-
-    # Three w=1.2 l=16 units lie flat above the NMOS tracks, s2_in at the left
-    # end of the first and vss at the right end of the last.
-    trims = [single(drawing, "nfet_01v8", 1.2, 16, TRIM_X, y) for y in TRIM_Y]
-    drawing.rect("poly", box(trims[0].gate.left, trims[0].gate.bottom, trims[0].gate.right, trims[-1].gate.top))
-    drawing.rect("met1", trims[0].drain + trims[1].drain)
-    drawing.rect("met1", trims[1].source + trims[2].source)
-    first, last = trims[0].source, trims[-1].drain
-    stub(drawing, first, level["s2_in"])
-    tie = tap(drawing, "ptap", box(TRIM_X, TRIM_TIE[0], TRIM_X + 16.5, TRIM_TIE[1]))
-    x = last.right + 0.5
-    drawing.rect("met1", box(last.left, last.bottom, last.right, tie.top))
-    drawing.rect("met1", box(tie.left, tie.bottom, x + 0.15, tie.top))
-    vertical(drawing, "met1", x, level["vss"] - 0.16, tie.top, 0.3)
-    via1(drawing, x, level["vss"])
-    gate_x = (core_x[3] + core_x[4]) / 2
-    gate_y = (TRIM_Y[0] + 1.2 + TRIM_Y[1]) / 2
-    poly_contact(drawing, gate_x, gate_y)
-    vertical(drawing, "met1", gate_x, offset_core, gate_y, 0.3)
-    via1(drawing, gate_x, offset_core)
-    drawing.rect("nsdm", box(TRIM_X - 0.125, TRIM_Y[0] - 0.125, last.right + 0.4, TRIM_Y[-1] + 1.325))
-
-    # ---- I_c / 2 mirror --------------------------------------------------------
-
-    # dummy, xmpd1, xmpd2, xmpo1, xmpo2, xmpd3, xmpd4, dummy
-    pmos_x = [COLUMN_X + COLUMN * k for k in range(8)]
-    pmos, pmos_gate = mirror_row(drawing, "pfet_01v8", pmos_x, PMOS_Y, None, [(1, 2), (3, 4), (5, 6)])
-    for column in (0, 1, 3, 5, 7):
-        strip = pmos[column].top
-        drawing.rect("met1", box(strip.left, strip.bottom, strip.right, GEN_VDD[0] + 0.3))
-    for column in (2, 6):
-        stub(drawing, pmos[column].top, PMOS_TRACK[0])
-    stub(drawing, pmos[4].top, PMOS_TRACK[1])
-    gap_contact(drawing, (pmos_x[2] + pmos_x[3]) / 2, pmos_gate, PMOS_TRACK[0])
-
-    # PMOS dummies: arms out to ties that also take their lower strips to vdd
-    for device, cx in ((pmos[0], EDGE_X), (pmos[-1], pmos_x[-1] + 1.6)):
-        reach = device.bottom.center().x
-        drawing.rect("poly", box(min(cx, reach), sum(pmos_gate) / 2 - 0.15,
-                                 max(cx, reach), sum(pmos_gate) / 2 + 0.15))
-        dummy_tie(drawing, cx, pmos_gate, vdd_y)
-        strip = device.bottom
-        drawing.rect("met1", box(min(cx - 0.15, strip.left), strip.bottom, max(cx + 0.15, strip.right), strip.top))
-        vertical(drawing, "met1", cx, strip.bottom, vdd_y, 0.3)
-
-    # PMOS tracks: core_return to its riser, s2_in to the spine
-    horizontal(drawing, "met2", PMOS_TRACK[0], pmos_x[2] - 0.15, RETURN_X + 0.2, 0.3)
-    via(drawing, box(RETURN_X - 0.2, PMOS_TRACK[0] - 0.2, RETURN_X + 0.2, PMOS_TRACK[0] + 0.2), "met2", "met3")
-    vertical(drawing, "met3", RETURN_X, core_return - 0.2, PMOS_TRACK[0] + 0.2, 0.4)
-    horizontal(drawing, "met2", PMOS_TRACK[1], pmos_x[4] - 0.15, SPINE_X + 0.15, 0.32)
-    drawing.rect("psdm", box(pmos_x[0] - 1.125, PMOS_Y - 0.125, pmos_x[-1] + 1.125, PMOS_Y + 8.58 + 0.125))
-
-    # well, vdd rail and its riser down to the inverter row's rail
-    drawing.rect("nwell", box(0.2, PMOS_Y - 0.3, pmos_x[-1] + 2.2, GEN_VDD[1] + 0.2))
+    # The pin stays at the left edge, on a rail that drops to the inverter row.
     drawing.rect("met1", box(0.0, GEN_VDD[0], VDD_X + 0.2, GEN_VDD[1]))
-    tap(drawing, "ntap", box(1.2, GEN_VDD[0] + 0.075, pmos_x[-1] + 1.8, GEN_VDD[1] - 0.075))
     row_y = sum(ROW_VDD) / 2
     via(drawing, box(VDD_X - 0.2, vdd_y - 0.2, VDD_X + 0.2, vdd_y + 0.2), "met1", "met3")
     vertical(drawing, "met3", VDD_X, row_y - 0.2, vdd_y + 0.2, 0.4)
@@ -357,8 +268,9 @@ def draw():
 
     # ---- s2_in spine ---------------------------------------------------------
 
-    vertical(drawing, "met2", SPINE_X, 0.985, PMOS_TRACK[1] + 0.16, 0.3)
-    pin(drawing, "met2", box(SPINE_X - 0.15, PMOS_TRACK[1] - 0.5, SPINE_X + 0.15, PMOS_TRACK[1] + 0.16), "s2_in")
+    top = NMOS_TRACK[-1] + 0.16
+    vertical(drawing, "met2", SPINE_X, 0.985, top, 0.3)
+    pin(drawing, "met2", box(SPINE_X - 0.15, top - 0.5, SPINE_X + 0.15, top), "s2_in")
 
     # ---- Coupling capacitor, bottom plate on tia_out -------------------------
 

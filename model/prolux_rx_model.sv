@@ -6,16 +6,16 @@
 
 module prolux_rx_model #(
     parameter real STEP_NS              = 10.0,
-    parameter real TRANSIMPEDANCE_OHM   = 71.7e3,
+    parameter real TRANSIMPEDANCE_OHM   = 71.9e3,
     parameter real TIA_TAU_NS           = 15.7,
     parameter real COUPLING_GAIN        = 0.96,
     parameter real FEEDBACK_TAU_NS      = 16300.0,
-    parameter real STAGE2_GAIN          = 7.18,
-    parameter real FALL_SLEW_V_PER_US   = 1.21,
-    parameter real RISE_SLEW_V_PER_US   = 3.66,
-    parameter real SLICE_OFFSET_MV      = 8.85,
-    parameter real PULSE_RISE_DELAY_NS  = 151.0,
-    parameter real PULSE_FALL_DELAY_NS  = 199.0,
+    parameter real STAGE2_GAIN          = 6.96,
+    parameter real FALL_SLEW_V_PER_US   = 1.10,
+    parameter real RISE_SLEW_V_PER_US   = 3.26,
+    parameter real SLICE_OFFSET_MV      = 6.98,
+    parameter real PULSE_RISE_DELAY_NS  = 142.0,
+    parameter real PULSE_FALL_DELAY_NS  = 194.0,
     parameter real TD_CODE0_NS          = 771.0,
     parameter real TD_STEP_NS           = 90.3,
     parameter real CLOCK_HIGH_NS        = 936.0

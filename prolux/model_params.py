@@ -138,9 +138,9 @@ xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
 iph     pd 0 pwl({pwl})
 
 * front end as in prolux_rx, with a break source before the limiter
-xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn offset_core prolux_bias
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
 xtia    pd pd tia_out vdd 0 vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_in s2_out vdd 0 vbn offset_line offset_core prolux_stage2
+xstage2 tia_out s2_in s2_in s2_out vdd 0 vbn offset_line prolux_stage2
 vslice  s2_out lim_in pwl({sweep})
 xlimit  lim_in rx_pulse vdd 0 vbp vbn prolux_limiter
 
@@ -155,7 +155,6 @@ cw_vbnd         vbnd         0 5f
 cw_vsw          vsw          0 5f
 cw_vswn         vswn         0 5f
 cw_offset_line  offset_line  0 5f
-cw_offset_core  offset_core  0 5f
 cw_tia_out      tia_out      0 3f
 cw_s2_out       s2_out       0 3f
 cw_rx_pulse     rx_pulse     0 5f

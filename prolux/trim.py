@@ -58,8 +58,8 @@ def block_includes(netlist_path, blocks=LINE_BLOCKS):
 def line_circuit(vdd, drive, line_supply="vdd"):
     """Bias, delay line and decoder load, the input from a kit-sized inverter
     driven by a PWL source with 5 ns edges, as the limiter's last stage. The
-    unit currents sent to stage 2's offset mirrors run to the rails, so the
-    line's supply carries its own as in the receiver."""
+    unit current sent to stage 2's offset mirror runs to ground, so the
+    line's supply carries it as in the receiver."""
     return f"""
 vdd     vdd  0 pwl(0 0 {RAMP_TIME:.3e} {vdd})
 vin     drive 0 pwl({drive})
@@ -67,7 +67,7 @@ xdrvp   rx_pulse drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrvn   rx_pulse drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn 0 prolux_bias
+xbias   vdd 0 vbp vbn vbpd vbnd vsw vswn prolux_bias
 xdelay  rx_pulse rx_clk rx_data trim0 trim1 trim2 {line_supply} 0 vbpd vbnd vsw vswn 0 prolux_delay
 clogic_clk  rx_clk  0 {receiver.CLOCK_LOAD}
 clogic_data rx_data 0 {receiver.DATA_LOAD}

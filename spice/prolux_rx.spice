@@ -8,11 +8,11 @@
 .subckt prolux_rx vdd vss pd trim0 trim1 trim2 rx_pulse rx_clk rx_data
 
 * bias and delay reference resistors
-xbias   vdd vss vbp vbn vbpd vbnd vsw vswn offset_core prolux_bias
+xbias   vdd vss vbp vbn vbpd vbnd vsw vswn prolux_bias
 
 * front end
 xtia    pd pd tia_out vdd vss vbp vbn prolux_tia
-xstage2 tia_out s2_in s2_in s2_out vdd vss vbn offset_line offset_core prolux_stage2
+xstage2 tia_out s2_in s2_in s2_out vdd vss vbn offset_line prolux_stage2
 xlimit  s2_out rx_pulse vdd vss vbp vbn prolux_limiter
 
 * clock and data recovery
@@ -26,7 +26,6 @@ cw_vbnd         vbnd         vss 5f
 cw_vsw          vsw          vss 5f
 cw_vswn         vswn         vss 5f
 cw_offset_line  offset_line  vss 5f
-cw_offset_core  offset_core  vss 5f
 cw_tia_out      tia_out      vss 3f
 cw_s2_out       s2_out       vss 3f
 cw_rx_pulse     rx_pulse     vss 5f

@@ -9,7 +9,7 @@
 
 .include prolux_csinv.spice
 
-.subckt prolux_stage2 tia_out s2_in s2_fb s2_out vdd vss vbn offset_line offset_core
+.subckt prolux_stage2 tia_out s2_in s2_fb s2_out vdd vss vbn offset_line
 
 * ---- Coupling and feedback ------------------------------------------------------
 
@@ -97,76 +97,42 @@ xu9  s2_in s2_out vdd vss vss vbn prolux_csinv
 * ---- Slicing offset current ----------------------------------------------------
 
 * I_off is drawn from s2_in, so s2_out rests I_off R2 above the stage 2 trip
-* point and the offset at s2_in is I_off R2 / (1 + A2). I_off is I_p / 4 drawn
-* less I_c / 2 returned, plus I_c / 20 drawn. The band climbs from ff_hot to
-* ss_cold faster than I_p = V_sw / R falls, and the limiter's own offset grows
-* towards ff_hot, so the core copy enters with a negative weight. Both unit
-* currents arrive from their own blocks into diodes here, and each mirror is
+* point and the offset at s2_in is I_off R2 / (1 + A2). I_off is I_p / 32, a
+* positive share of V_sw / R, so I_off R2 follows V_sw with R2 / R fixed and
+* falls gently with temperature, as the received widths prefer. A difference
+* of two larger copies would multiply their temperature drifts. I_p arrives
+* from the delay reference into a diode of its own here, and the mirror is
 * one row of identical units, diodes and outputs interleaved, with a dummy at
 * each end.
 
-* I_p / 4 drawn, line current into four diode units, out through four in series
+* eight diode units in parallel, four output units in series
 xmnx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
+xmnd1   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, 30 nA a unit at tt
 xmno1   s2_in        offset_line  no1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 59 nA at tt
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 7.5 nA at tt
 xmno2   no1          offset_line  no2     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
-xmnd1   offset_line  offset_line  nd1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, two in series twice
-xmnd2   nd1          offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
+xmnd2   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
-xmnd3   offset_line  offset_line  nd3     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
+xmnd3   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
-xmnd4   nd3          offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
+xmnd4   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmnd5   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmnd6   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
+xmnd7   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
 xmno3   no2          offset_line  no3     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
 xmno4   no3          offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
+xmnd8   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
 xmnx2   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
-
-* core current turned around 1:1 into the PMOS diode below
-xmcx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
-xmcd1   offset_core  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, 105 nA at tt
-xmco1   core_return  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
-xmco2   core_return  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
-xmcd2   offset_core  offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
-xmcx2   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
-
-* I_c / 20 drawn, three long units in series on the core diode. The two main
-* copies differ by about 5 nA less than the band asks at tt and ff_hot, and
-* this trim restores it with room above the mismatch spread at tt.
-xmct1   s2_in        offset_core  ct1     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=16
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98                        $ trim unit, 5.3 nA at tt
-xmct2   ct1          offset_core  ct2     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=16
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98                        $ trim unit
-xmct3   ct2          offset_core  vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=16
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98                        $ trim unit
-
-* I_c / 2 returned, four diode units against two in series
-xmpx1   vdd          vdd          vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
-xmpd1   pd1          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, two in series twice
-xmpd2   core_return  core_return  pd1     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
-xmpo1   po1          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 52 nA at tt
-xmpo2   s2_in        core_return  po1     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
-xmpd3   pd3          core_return  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
-xmpd4   core_return  core_return  pd3     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode
-xmpx2   vdd          vdd          vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ dummy
 
 .ends prolux_stage2

@@ -47,3 +47,38 @@ def test_short_level_column_fails():
     sweep, level = sweep_of(0.040)
     with pytest.raises(ValueError):
         slicing_offset(sweep, level[:-1], 0.9)
+
+
+def test_held_top_breaks_the_limiter_input_and_holds_the_line(tmp_path):
+    from prolux.benches.sampling import held_top
+    text = held_top(tmp_path).read_text()
+    assert "vslice  s2_out lim_in dc 0" in text
+    assert "xlimit  lim_in rx_pulse" in text
+    assert "xdelay  vss " in text
+    assert "xdelay  rx_pulse" not in text
+
+
+def test_held_top_fails_on_an_unknown_top(tmp_path, monkeypatch):
+    from prolux.benches import sampling
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "prolux_rx.spice").write_text("xlimit  s2_out rx_pulse vdd\n")
+    monkeypatch.setattr(sampling.spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        sampling.held_top(tmp_path)
+
+
+def test_sweep_log_with_a_transient_fallback_fails():
+    from prolux.benches.sampling import check_sweep_log
+    check_sweep_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    with pytest.raises(spice.SimulationError):
+        check_sweep_log("Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_sweep_deck_is_dark_and_spans_the_break(tmp_path):
+    from prolux.benches.sampling import sweep_deck
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = sweep_deck({"header": header, "netlist": tmp_path / "cells.spice"}, 5, tmp_path / "top.spice")
+    assert f"dc v.xrx.vslice {-SWEEP} {SWEEP} 2m" in deck
+    assert "iph" not in deck
+    assert "xrx     vdd 0 pd vdd 0 vdd rx_pulse" in deck

@@ -10,16 +10,51 @@ PATTERN = "0" + "1" * 8 + "000" + "1"
 SWEEP = 0.2
 
 
-def sliced_top(folder):
-    """The top level with a 0 V source between stage 2 and the limiter."""
+def held_top(folder):
+    """The top level with a 0 V source between stage 2 and the limiter, and
+    the delay line's input tied low, so that its flip-flops keep one state
+    through the slicing sweep."""
     text = (spice.ROOT / "spice" / "prolux_rx.spice").read_text()
-    old = "xlimit  s2_out rx_pulse"
-    if text.count(old) != 1:
-        raise spice.SimulationError("limiter instance not found in prolux_rx")
-    text = text.replace(old, "vslice  s2_out lim_in dc 0\nxlimit  lim_in rx_pulse")
-    path = folder / "prolux_rx_sliced.spice"
+    for old, new in (("xlimit  s2_out rx_pulse", "vslice  s2_out lim_in dc 0\nxlimit  lim_in rx_pulse"),
+                     ("xdelay  rx_pulse ", "xdelay  vss ")):
+        if text.count(old) != 1:
+            raise spice.SimulationError(f"'{old.strip()}' not found once in prolux_rx")
+        text = text.replace(old, new)
+    path = folder / "prolux_rx_held.spice"
     path.write_text(text)
     return path
+
+
+def sweep_deck(corner, code, top):
+    """Dark receiver at its final supply, swept at the break source."""
+    header = open(corner["header"]).read()
+    trims = ["vdd" if (code >> k) & 1 else "0" for k in range(3)]
+    return f"""* sampling bench, slicing sweep
+{header}
+.include {corner['netlist']}
+.include {top}
+
+vdd     vdd 0 dc {{vdd}}
+xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
+xrx     vdd 0 pd {trims[0]} {trims[1]} {trims[2]} rx_pulse rx_clk rx_data prolux_rx
+clogic_clk  rx_clk  0 {receiver.CLOCK_LOAD}
+clogic_data rx_data 0 {receiver.DATA_LOAD}
+.save v(rx_pulse)
+
+.control
+dc v.xrx.vslice {-SWEEP} {SWEEP} 2m
+wrdata slicing.txt v(rx_pulse)
+.endc
+.end
+"""
+
+
+def check_sweep_log(text):
+    """A sweep point whose operating point failed falls back to a transient
+    one, which can leave the receiver in another state, so such a sweep is
+    refused."""
+    if "Transient op started" in text:
+        raise spice.SimulationError("slicing sweep fell back to a transient operating point")
 
 
 def slicing_offset(sweep, output, threshold):
@@ -47,15 +82,16 @@ def main():
 
     settle = linecode.IDLE * receiver.SETTLE_SYMBOLS
     bits = settle + PATTERN
-    # The sweep needs the supply at its final value, not the ramp's start.
-    control = (f"wrdata pulses.txt v(rx_pulse) v(rx_clk)\n"
-               f"alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]\n"
-               f"dc v.xrx.vslice {-SWEEP} {SWEEP} 2m\n"
-               f"wrdata slicing.txt v(rx_pulse)\n")
     deck, starts, _ = receiver.deck(
-        "sampling bench", corner, bits, ipeak, pedestal, code, control=control,
-        top=sliced_top(folder))
+        "sampling bench", corner, bits, ipeak, pedestal, code,
+        control="wrdata pulses.txt v(rx_pulse) v(rx_clk)")
     spice.run(deck, folder, "sampling")
+
+    # The sweep runs alone. After the transient, a failed sweep point fell
+    # back to a transient operating point with the line's flip-flops free,
+    # and rx_pulse crossed several times at fast transistors and -40 C.
+    log = spice.run(sweep_deck(corner, code, held_top(folder)), folder, "slicing")
+    check_sweep_log(log)
 
     time, (pulse, clock) = spice.read_table(folder / "pulses.txt", 2)
     pulse_rising, pulse_falling = waveform.crossings(time, pulse, vdd / 2)

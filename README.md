@@ -34,10 +34,9 @@ replica of the sense stage, so that each timing stage takes R C, and the trim
 selects binary-weighted MIM units. The replica, the diodes and the followers
 are drawn in the line beside its source units, and the three resistors sit in
 prolux_bias. Stage 2 draws a small offset current
-from its input, a weighted sum of a V_sw / R copy and a constant-gm copy,
-which holds rx_pulse low in the dark. The reference and the bias each send
-it one unit current, which stage 2 takes into diodes of its own, drawn
-interleaved with its mirror units between dummies.
+from its input, I_p / 32, which holds rx_pulse low in the dark. The
+reference sends it one unit of I_p, which stage 2 takes into a diode of its
+own, drawn interleaved with the mirror's output units between dummies.
 
 The TIA, stage 2 and the delay line are drawn by klayout.db scripts and are
 simulated from their extracted netlists. Each is covered by a met5 light
