@@ -33,7 +33,7 @@ netlists.
 * Clock recovered from the light itself, no oscillator
 * Delay set by R C, with a 3-bit trim of binary-weighted MIM units
 * 1.62 to 1.98 V unregulated supply, -40 to 85 C
-* About 12.4 uW while receiving at tt, logic included (section 11)
+* About 13.1 uW while receiving at tt, logic included (section 11)
 * Start search and 4B/5B decoder in synthesisable SystemVerilog
 * Timed real-number SystemVerilog model for the mote's own simulations
 
@@ -203,51 +203,51 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - transistors
    * - 40-bit encoded frame at 0.45 uA peak (stretch)
      - ≤ 0
-     - 0 (tt)
+     - 50 (ff_hot)
      - 0
      - 0
      - bits
      - transistors
    * - sampling instant inside both received pulse widths, trim chosen at 27 C and 1.8 V
      - ≥ 150
-     - 330.7 (ff_hot)
-     - 367.9
-     - 428.6
+     - 258.7 (ff_hot)
+     - 383.6
+     - 383.6
      - ns
      - transistors
    * - sampling margin, mean less three sigma of a fixed-seed mismatch run
      - ≥ 150
-     - 283.2 (tt)
+     - 294.3 (tt)
      -  
      -  
      - ns
      - transistors
    * - TIA loop with the photodiode junction, dark and at full photocurrent
      - ≥ 45
-     - 63.12 (ss_cold)
-     - 63.49
-     - 71.88
+     - 63.84 (ff_hot)
+     - 63.99
+     - 72.5
      - deg
      - transistors
    * - resistively fed-back second stage loop
      - ≥ 45
-     - 92.73 (ss_cold)
-     - 97.36
-     - 97.36
+     - 91.28 (ss_cold)
+     - 96.57
+     - 101.7
      - deg
      - transistors
    * - bias current within 5 % of final, from the start of a supply ramp
      - ≤ 20
-     - 15.1 (ss_cold)
-     - 13.12
-     - 5.833
+     - 14.99 (ss_cold)
+     - 13.05
+     - 5.693
      - us
      - transistors
    * - receiving the frame, logic included as kit cells
      - ≤ 20
-     - 13.44 (tt)
-     - 13.44
-     - 13.44
+     - 13.05 (tt)
+     - 13.05
+     - 13.05
      - uW
      - transistors
    * - 4 kB encoded payload over the pedestal, on the model
@@ -259,9 +259,9 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - model
    * - recovered pulse widths, model against transistors, on the 40-bit frame
      - ≤ 40
-     - 13.1 (ss_cold)
-     - 9.9
-     - 9.9
+     - 13.2 (tt)
+     - 13.2
+     - 4.9
      - ns
      - model vs. transistors
    * - self-checking bench of the start search and 4B/5B decoder
@@ -301,7 +301,7 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - routed logic, OpenROAD
    * - deliberate slicing offset less six rms noise estimates, mean less three sigma of mismatch
      - ≥ 1
-     - 1.99 (tt)
+     - 2.234 (tt)
      -  
      -  
      - mV
@@ -309,15 +309,15 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
    * - highest rx_pulse level in the dark after start-up
      - ≤ 0.1
      - 0.0001462 (ff_hot)
-     - 9.001e-07
-     - 9.884e-08
+     - 8.984e-07
+     - 2.615e-08
      - V
      - transistors
    * - constant-gm core current within 5 % of final, from the start of a supply ramp
      - ≤ 20
-     - 15.1 (ss_cold)
-     - 13.12
-     - 5.833
+     - 14.99 (ss_cold)
+     - 13.05
+     - 5.693
      - us
      - transistors
    * - delay from rising rx_pulse to rising rx_clk, trim chosen at 27 C and 1.8 V
@@ -329,7 +329,7 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - transistors
    * - standard deviation of t_d at the process corner's own trim code
      - ≤ 80
-     - 32.3 (tt)
+     - 28.79 (tt)
      -  
      -  
      - ns
@@ -343,16 +343,16 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - transistors
    * - deliberate slicing offset less six rms noise estimates, nominal run
      - ≥ 1
-     - 2.253 (ff_hot)
-     - 6.858
-     - 9.988
+     - 2.982 (ss_cold)
+     - 4.943
+     - 11.08
      - mV
      - transistors
    * - core and line currents within 5 % of final, after 50 us at 0.7 V with 1 us edges
      - ≤ 20
-     - 5.842 (ss_cold)
-     - 5.093
-     - 4.578
+     - 5.717 (ss_cold)
+     - 5.355
+     - 5.315
      - us
      - transistors
    * - core and line currents within 5 % of final, after the end of a 10 ms supply ramp
@@ -361,6 +361,20 @@ C high) and ff_hot (1.98 V, 85 C, R and C low).
      - 0
      - 0
      - us
+     - transistors
+   * - 40-bit encoded frame, fast transistors and low passives at -40 C
+     - ≤ 0
+     - 0 (ff_hot)
+     -  
+     - 0
+     - bits
+     - transistors
+   * - sampling margin, fast transistors and low passives at -40 C, trim chosen at 27 C and 1.8 V
+     - ≥ 150
+     - 369.2 (ff_hot)
+     -  
+     - 419.6
+     - ns
      - transistors
 
 .. end of generated: characteristics
@@ -383,21 +397,21 @@ its extracted layout. Those rows are listed below.
      - Source
    * - TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent
      - ≥ 45
-     - 76.76 (ss_cold)
-     - 78.7
-     - 81.68
+     - 77.53 (ss_cold)
+     - 79.11
+     - 82.2
      - deg
      - prolux_tia, extracted
    * - resistively fed-back loop of the drawn second stage
      - ≥ 45
-     - 92.73 (ss_cold)
-     - 97.36
-     - 97.36
+     - 91.29 (ss_cold)
+     - 96.58
+     - 101.7
      - deg
      - prolux_stage2, extracted
    * - sampling margin of the drawn delay line alone at the received widths of the budget, trim chosen at 27 C and 1.8 V
      - ≥ 150
-     - 325.7 (ff_hot)
+     - 326.6 (ff_hot)
      - 356.2
      - 383
      - ns
@@ -409,7 +423,7 @@ its extracted layout. Those rows are listed below.
 -------------------------
 
 Every generated table of this datasheet comes from one whole sign-off run,
-``.ci/run`` on a clean clone of 60bfbfe (``signoff run`` on each
+``.ci/run`` on a clean clone of fc26695 (``signoff run`` on each
 configuration in signoff/, the build folders under build/signoff/). The
 logic rows come from the RTL and the kit-cell netlist in Icarus and from the
 routed decoder. The model rows come from the real-number model, whose
@@ -437,34 +451,34 @@ must store this code per die and hold trim[2:0] static.
      - t_d at ff_hot process (ns)
    * - 0
      - 767.6
-     - 927.6
+     - 927.8
      - 616.1
    * - 1
      - 859.4
-     - **1046.2**
-     - 684.3
+     - **1046.0**
+     - 684.4
    * - 2
      - 949.1
      - 1162.5
-     - 751.5
+     - 751.4
    * - 3
-     - **1041.4**
-     - 1281.1
+     - **1041.3**
+     - 1281.0
      - 820.0
    * - 4
-     - 1130.8
+     - 1131.0
      - 1398.4
-     - 885.3
+     - 885.5
    * - 5
      - 1220.5
-     - 1514.3
+     - 1514.5
      - 951.7
    * - 6
      - 1308.8
-     - 1628.6
-     - **1017.4**
+     - 1628.5
+     - **1017.8**
    * - 7
-     - 1399.0
+     - 1399.1
      - 1744.2
      - 1084.2
 
@@ -484,22 +498,22 @@ light pulse.
      - Figure
      - Source
    * - rx_pulse width at 0.9 uA, widest zero
-     - 569.4 ns (ss_cold)
+     - 643.2 ns (ss_cold)
      - sampling, run of section 6.1
    * - rx_pulse width at 0.9 uA, narrowest one
-     - 1403.6 ns (ff_hot)
+     - 1331.5 ns (ff_hot)
      - sampling, run of section 6.1
    * - t_d, rx_pulse rising to rx_clk rising, trim code of section 7
-     - 1015.8 to 1071.3 ns
+     - 1015.5 to 1071.3 ns
      - delay_line, run of section 6.1
    * - t_d over -40 to 85 C and 1.62 to 1.98 V, tt process
      - 998.7 to 1096.9 ns
      - ``make curves`` (figure 2)
    * - rx_clk high time
-     - 882.8 to 957.1 ns
+     - 882.8 to 956.9 ns
      - delay line alone, model parameter runs
    * - sampling margin (rx_clk rising inside both widths)
-     - 330.7 ns or more
+     - 258.7 ns or more
      - sampling, run of section 6.1
    * - decoder edge (rx_clk falling) after rx_pulse rising
      - about 1.90 to 2.03 us
@@ -628,25 +642,25 @@ share over the frame, from the power bench of the run in section 6.1 (tt,
      - Power (uW)
      - Share
    * - prolux_bias: constant-gm core and delay reference resistors
-     - 1.86
-     - 14 %
+     - 1.68
+     - 13 %
    * - prolux_tia, photocurrent included
      - 4.37
      - 33 %
    * - prolux_stage2 with its offset current
-     - 2.11
-     - 16 %
+     - 1.82
+     - 14 %
    * - prolux_limiter
-     - 1.34
-     - 10 %
+     - 1.44
+     - 11 %
    * - prolux_delay: reference, line, flip-flops and rx_clk load
      - 3.43
      - 26 %
    * - prolux_decoder as kit cells
      - 0.33
-     - 2 %
+     - 3 %
    * - total
-     - 13.44
+     - 13.05
      - 100 %
 
 .. end of generated: power
@@ -767,10 +781,18 @@ bench of that run (its orfs folder) and from ``make synth``.
 15 Unmet and open items
 =======================
 
-Every row of the specification and of the project is met in the run of
-section 6.1. signoff/pending lists one item, the antenna check that signoff
-does not make. It is stated here with the other points that rest on
-estimates or hold with little room.
+Every binding row of the specification and of the project is met in the
+run of section 6.1. signoff/pending lists one item, the antenna check that
+signoff does not make. It is stated here with the stretch row that is
+missed and the other points that rest on estimates or hold with little
+room.
+
+* The stretch row at 0.45 uA peak is missed at ff_hot, where the frame
+  decodes no byte (50 bit errors). It is met at tt and ss_cold. At ff_hot
+  the limiter's own threshold already lies 7.3 mV below stage 2's trip
+  point, and a sweep of the offset current at 0.45 uA (schematic) keeps the
+  narrowest one above t_d only up to about 8 mV in all, while the offset
+  current adds about 5 mV there. Section 5 gives the offset current.
 
 * signoff runs no antenna rules. ``make antenna`` (Magic's antenna check on
   the three drawn blocks) stands in and reports no violation.

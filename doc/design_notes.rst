@@ -1302,6 +1302,29 @@ The figures in parentheses are those of the old generator. Its run at ff,
 both supplies with and without the pedestal. The hot crossings at 1.98 V
 lose 30 to 70 ns against the old generator, which drew no current there.
 
+The stretch row at 0.45 uA, met at every corner with the old generator, is
+missed at ff_hot with the new one (50 bit errors, no byte decoded, whole
+run on fc26695), and still met at tt and ss_cold. At ff_hot the limiter's
+threshold lies 7.27 mV below stage 2's trip point with no offset current
+(dark bench, extracted), and at 0.45 uA the narrowest one stays above t_d
+only up to about 8 mV in all: 1.313 us at 6.1 mV, 1.212 us at 8.1 mV and
+0.782 us at 10.1 mV (``make offset-band CORNER=ff_hot`` at 0.45 uA,
+schematic). The old generator drew -5.0 nA there, for 3.95 mV in all, and
+a 15-sample mismatch run of the old circuit at ff_hot, not repeated for
+these notes, had two samples resting with rx_pulse high in the dark. The
+same run on the new circuit keeps rx_pulse at 0.20 mV or less in every
+sample, with 9.04 mV or more above six noise estimates (``signoff sim
+signoff/prolux.toml dark --corner ff_hot --samples 15``, extracted). I_p /
+32 adds about 5.3 mV. Holding that
+row needs no more than about 1 nA at ff_hot, while dark_offset needs about
+6 nA or more at tt, whose mismatch sigma is near 0.9 mV. A share of I_p
+changes by only 0.89 from tt to ff_hot, and a signed sum of I_p and the
+core current cannot tell ff_hot from tt or ss at 85 C (I_p over the core
+current is 1.64, 1.69 and 1.73 there at 1.98 V), so it would bring back the
+dark margins near zero at 85 C. A current that tracks the limiter's own
+threshold offset, or a limiter whose later stages trip at stage 2's point,
+would be needed, and neither was built.
+
 1.71 Slicing sweep of the sampling bench in its own deck
 --------------------------------------------------------
 

@@ -147,7 +147,7 @@ from the seventh pulse on:
   above stage 2. The limiter threshold is s2_out, read 0.3 us before each
   flip of rx_pulse, less the source. The mean of the two flips, below the
   fitted line's output at the rest level and divided by A2, is V_off. It is
-  larger than the small-signal offset of the dark bench (7.3 mV at tt),
+  larger than the small-signal offset of the dark bench (6.1 mV at tt),
   because stage 2's gain near its rest is higher than its mean over the
   signal.
 - S_f, S_r, D_r and D_f: the model's own equations (prolux/rxmodel.py, step
@@ -172,26 +172,26 @@ TIA, stage 2 and delay line extracted, bias and limiter schematic).
 Figure                   tt        ss_cold   ff_hot
 =======================  ========  ========  ========
 trim code                3         1         6
-Zt (kOhm)                71.7      76.0      64.5
-tau_t (ns)               15.7      20.6      14.5
-g                        0.960     0.977     0.942
+Zt (kOhm)                71.9      76.0      63.9
+tau_t (ns)               15.7      20.4      13.9
+g                        0.964     0.981     0.947
 tau_f (us)               16.3      19.7      13.1
-A2                       7.18      7.46      4.79
-V_off (mV)               8.85      15.32     5.94
-S_f (V/us)               1.21      1.61      2.63
-S_r (V/us)               3.66      4.32      1.92
-D_r (ns)                 150.8     117.9     233.0
-D_f (ns)                 198.6     235.7     147.8
-rise edge fit rms (ns)   3.3       3.2       1.3
-fall edge fit rms (ns)   2.9       2.1       3.5
-t_d at the code (ns)     1042.4    1016.0    1066.4
-rx_clk high (ns)         936.0     882.8     957.1
+A2                       6.96      8.39      4.92
+V_off (mV)               6.98      4.37      15.29
+S_f (V/us)               1.10      2.12      1.70
+S_r (V/us)               3.26      3.63      2.26
+D_r (ns)                 141.9     149.5     211.6
+D_f (ns)                 194.5     218.7     150.3
+rise edge fit rms (ns)   3.8       2.7       2.9
+fall edge fit rms (ns)   3.5       4.9       2.1
+t_d at the code (ns)     1042.4    1015.7    1065.5
+rx_clk high (ns)         936.0     882.8     956.9
 payload errors           0         0         0
-widest zero (ns)         549.2     588.2     480.1
-narrowest one (ns)       1416.9    1468.4    1402.9
-sampling margin (ns)     374.5     427.8     336.4
-width error (ns)         9.9       13.1      13.1
-t_d error (ns)           2.2       1.8       7.4
+widest zero (ns)         572.1     639.9     436.9
+narrowest one (ns)       1429.6    1517.1    1354.3
+sampling margin (ns)     387.2     375.8     288.8
+width error (ns)         13.2      11.9      4.9
+t_d error (ns)           2.4       1.4       8.6
 =======================  ========  ========  ========
 
 The widths and the margin are the model's over the 4 kB payload. The width

@@ -138,57 +138,60 @@ extracted layout, with the blocks around it as schematics.
 
 Each table below was generated from the report of the run named above it. The status column gives, as signoff reports it, whether a figure comes from the schematic or from an extracted layout. Where it says only met or missed, the figure comes from the drawn block's extracted netlist.
 
-`signoff run signoff/prolux.toml (.ci/run, clean clone of 60bfbfe beside the project)`
+`signoff run signoff/prolux.toml (.ci/run, clean clone of fc26695 beside the project)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 40-bit encoded frame, 320 kbps, 0.9 uA peak, extracted core | at most 0 | 0 | bits | tt ipeak=9e-07 pedestal=0 | 0 | 0 | met on the schematic |
 | 40-bit encoded frame, 0.9 uA peak over a 2 uA ambient pedestal | at most 0 | 0 | bits | tt ipeak=9e-07 pedestal=2e-06 | 0 | 0 | met on the schematic |
-| 40-bit encoded frame at 0.45 uA peak | at most 0 | 0 | bits | tt ipeak=4.5e-07 pedestal=0 | 0 | 0 | met on the schematic (stretch) |
-| sampling instant inside both received pulse widths, trim chosen at 27 C and 1.8 V | at least 150 | 330.7 | ns | ff_hot ipeak=9e-07 pedestal=0 | 330.7 | 428.6 | met on the schematic |
-| sampling margin, mean less three sigma of a fixed-seed mismatch run | at least 150 | 283.24 | ns | tt ipeak=9e-07 pedestal=0, 3sigma of 30 samples | 283.24 | 451.25 | met on the schematic |
-| TIA loop with the photodiode junction, dark and at full photocurrent | at least 45 | 63.12 | deg | ss_cold iph=2.9e-06 | 63.12 | 71.88 | met on the schematic |
-| resistively fed-back second stage loop | at least 45 | 92.73 | deg | ss_cold | 92.73 | 97.36 | met on the schematic |
-| bias current within 5 % of final, from the start of a supply ramp | at most 20 | 15.096 | us | ss_cold tramp=1e-05 | 5.8333 | 15.096 | met on the schematic |
-| receiving the frame, logic included as kit cells | at most 20 | 13.435 | uW | tt ipeak=9e-07 pedestal=0 | 13.435 | 13.435 | met on the schematic |
+| 40-bit encoded frame at 0.45 uA peak | at most 0 | 50 | bits | ff_hot ipeak=4.5e-07 pedestal=0 | 0 | 50 | missed on the schematic (stretch) |
+| sampling instant inside both received pulse widths, trim chosen at 27 C and 1.8 V | at least 150 | 258.7 | ns | ff_hot ipeak=9e-07 pedestal=0 | 258.7 | 383.6 | met on the schematic |
+| sampling margin, mean less three sigma of a fixed-seed mismatch run | at least 150 | 294.33 | ns | tt ipeak=9e-07 pedestal=0, 3sigma of 30 samples | 294.33 | 472.91 | met on the schematic |
+| TIA loop with the photodiode junction, dark and at full photocurrent | at least 45 | 63.84 | deg | ff_hot iph=2.9e-06 | 63.84 | 72.5 | met on the schematic |
+| resistively fed-back second stage loop | at least 45 | 91.28 | deg | ss_cold | 91.28 | 101.68 | met on the schematic |
+| bias current within 5 % of final, from the start of a supply ramp | at most 20 | 14.99 | us | ss_cold tramp=1e-05 | 5.6931 | 14.99 | met on the schematic |
+| receiving the frame, logic included as kit cells | at most 20 | 13.053 | uW | tt ipeak=9e-07 pedestal=0 | 13.053 | 13.053 | met on the schematic |
 | 4 kB encoded payload over the pedestal, on the model | at most 0 | 0 | bits | tt ipeak=9e-07 pedestal=2e-06 | 0 | 0 | met on the schematic |
-| recovered pulse widths, model against transistors, on the 40-bit frame | at most 40 | 13.1 | ns | ss_cold ipeak=9e-07 pedestal=2e-06 | 9.9 | 13.1 | met on the schematic |
+| recovered pulse widths, model against transistors, on the 40-bit frame | at most 40 | 13.2 | ns | tt ipeak=9e-07 pedestal=2e-06 | 4.9 | 13.2 | met on the schematic |
 | self-checking bench of the start search and 4B/5B decoder | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 | 778 | ns | tt | 778 | 778 | met |
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1797 | ns | tt | 0.1797 | 0.1797 | met |
-| deliberate slicing offset less six rms noise estimates, mean less three sigma of mismatch | at least 1 | 1.9899 | mV | tt, 3sigma of 30 samples | 1.9899 | 11.478 | met on the schematic |
-| highest rx_pulse level in the dark after start-up | at most 0.1 | 0.00014619 | V | ff_hot | 9.884e-08 | 0.00014619 | met on the schematic |
-| constant-gm core current within 5 % of final, from the start of a supply ramp | at most 20 | 15.096 | us | ss_cold tramp=1e-05 | 5.8333 | 15.096 | met on the schematic |
-| delay from rising rx_pulse to rising rx_clk, trim chosen at 27 C and 1.8 V | at least 800, at most 1200 | 1071.3 | ns | ff_hot one_width=1.4e-06 zero_width=6e-07 | 1015.8 | 1071.3 | met on the schematic |
-| standard deviation of t_d at the process corner's own trim code | at most 80 | 32.298 | ns | tt one_width=1.4e-06 zero_width=6e-07, sigma of 30 samples | 32.298 | 32.298 | met on the schematic |
+| deliberate slicing offset less six rms noise estimates, mean less three sigma of mismatch | at least 1 | 2.2339 | mV | tt, 3sigma of 30 samples | 2.2339 | 7.807 | met on the schematic |
+| highest rx_pulse level in the dark after start-up | at most 0.1 | 0.00014618 | V | ff_hot | 2.6151e-08 | 0.00014618 | met on the schematic |
+| constant-gm core current within 5 % of final, from the start of a supply ramp | at most 20 | 14.99 | us | ss_cold tramp=1e-05 | 5.6931 | 14.99 | met on the schematic |
+| delay from rising rx_pulse to rising rx_clk, trim chosen at 27 C and 1.8 V | at least 800, at most 1200 | 1071.3 | ns | ff_hot one_width=1.4e-06 zero_width=6e-07 | 1015.5 | 1071.3 | met on the schematic |
+| standard deviation of t_d at the process corner's own trim code | at most 80 | 28.791 | ns | tt one_width=1.4e-06 zero_width=6e-07, sigma of 30 samples | 28.791 | 28.791 | met on the schematic |
 | rx_clk edges after three 0.30 us pulses | at least 3 | 3 | edges | tt one_width=1.4e-06 zero_width=6e-07 | 3 | 3 | met on the schematic |
-| deliberate slicing offset less six rms noise estimates, nominal run | at least 1 | 2.2529 | mV | ff_hot | 2.2529 | 9.9883 | met on the schematic |
-| core and line currents within 5 % of final, after 50 us at 0.7 V with 1 us edges | at most 20 | 5.8423 | us | ss_cold tdip=5e-05 tramp=1e-06 trest=0 | 4.5777 | 5.8423 | met on the schematic |
+| deliberate slicing offset less six rms noise estimates, nominal run | at least 1 | 2.982 | mV | ss_cold | 2.982 | 11.078 | met on the schematic |
+| core and line currents within 5 % of final, after 50 us at 0.7 V with 1 us edges | at most 20 | 5.7169 | us | ss_cold tdip=5e-05 tramp=1e-06 trest=0 | 5.3149 | 5.7169 | met on the schematic |
 | core and line currents within 5 % of final, after the end of a 10 ms supply ramp | at most 20 | 0 | us | tt tdip=0 tramp=0.01 trest=0 | 0 | 0 | met on the schematic |
+| 40-bit encoded frame, fast transistors and low passives at -40 C | at most 0 | 0 | bits | ff_hot ipeak=9e-07 pedestal=0 temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| sampling margin, fast transistors and low passives at -40 C, trim chosen at 27 C and 1.8 V | at least 150 | 369.2 | ns | ff_hot ipeak=9e-07 pedestal=0 temp=-40 vdd=1.62 | 369.2 | 419.6 | met on the schematic |
 
 `signoff run signoff/prolux_tia.toml (same run)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent | at least 45 | 76.76 | deg | ss_cold iph=2.9e-06 | 76.76 | 81.68 | met |
+| TIA loop of the drawn TIA with the photodiode junction, dark and at full photocurrent | at least 45 | 77.53 | deg | ss_cold iph=2.9e-06 | 77.53 | 82.2 | met |
 
 `signoff run signoff/prolux_stage2.toml (same run)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| resistively fed-back loop of the drawn second stage | at least 45 | 92.73 | deg | ss_cold | 92.73 | 97.36 | met |
+| resistively fed-back loop of the drawn second stage | at least 45 | 91.29 | deg | ss_cold | 91.29 | 101.69 | met |
 
 `signoff run signoff/prolux_delay.toml (same run)`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sampling margin of the drawn delay line alone at the received widths of the budget, trim chosen at 27 C and 1.8 V | at least 150 | 325.7 | ns | ff_hot one_width=1.4e-06 zero_width=6e-07 | 325.7 | 383 | met |
+| sampling margin of the drawn delay line alone at the received widths of the budget, trim chosen at 27 C and 1.8 V | at least 150 | 326.6 | ns | ff_hot one_width=1.4e-06 zero_width=6e-07 | 326.6 | 383 | met |
 
 <!-- end of results -->
 
 ## 5 Open items
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in `signoff/pending`.
+yet, is listed with its reason in `signoff/pending`. The stretch row at
+0.45 uA, which gates nothing, is missed at ff_hot (datasheet, section 15).
