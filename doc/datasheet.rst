@@ -507,7 +507,7 @@ light pulse.
      - 1015.5 to 1071.3 ns
      - delay_line, run of section 6.1
    * - t_d over -40 to 85 C and 1.62 to 1.98 V, tt process
-     - 998.7 to 1096.9 ns
+     - 998.7 to 1096.8 ns
      - ``make curves`` (figure 2)
    * - rx_clk high time
      - 882.8 to 956.9 ns
@@ -568,12 +568,12 @@ bias and limiter schematics).
      - 11 / decoded
    * - 5
      - 11 / decoded
-     - 0 / decoded
      - 12 / decoded
-   * - 20
-     - 0 / decoded
-     - 0 / decoded
      - 11 / decoded
+   * - 20
+     - 11 / decoded
+     - 13 / decoded
+     - 0 / decoded
    * - 100
      - 0 / decoded
      - 0 / decoded
@@ -581,11 +581,11 @@ bias and limiter schematics).
 
 .. end of generated: ambient
 
-A rise of 2 uA in 1 us holds rx_pulse high long enough to lose the
-decoder's symbol alignment at every corner, and the frame ends with
-code_error. The frame survives a rise of 100 us at every corner, and of
-20 us at tt and ss_cold. The next frame decoded after every step, so the
-mote loses one frame at most and must repeat it.
+A rise of 2 uA in 1 or 5 us costs the frame at every corner, with 11 to
+13 bit errors. The frame survives a rise of 100 us at every corner and of
+20 us at ff_hot, while at tt and ss_cold a rise of 20 us still costs it.
+The next frame decoded after every step, so the mote loses one frame at
+most and must repeat it.
 
 10 Typical performance curves
 =============================
@@ -600,12 +600,10 @@ plots.
    Figure 1. Widest received zero and narrowest received one against peak
    photocurrent, no pedestal, at the three corners (sampling bench on the
    extracted core, ``make curves`` run build/signoff/curves_widths). The grey
-   lines are the plan's budget of 0.60 and 1.40 us. At 0.3 uA and ss_cold the
-   ones are lost, which lies below the 0.45 uA of the stretch row. This
-   figure was drawn before the light shield and the local offset mirrors.
-   The rerun on the present circuit stopped at ss_cold and 0.45 uA on a
-   slicing sweep with three crossings (design notes, entry 1.67), so the
-   figure was not redrawn. Its widths at 0.9 uA are those of section 8.
+   lines are the plan's budget of 0.60 and 1.40 us. At ff_hot, 9 of the
+   pattern's 13 bits get no sampling edge at 0.45 uA and all of them at
+   0.3 uA, which has no point; the widths plotted at 0.45 uA are those of
+   the pulses received. Its widths at 0.9 uA are those of section 8.
 
 .. figure:: curve_td.png
    :width: 60%

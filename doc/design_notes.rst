@@ -1325,6 +1325,18 @@ dark margins near zero at 85 C. A current that tracks the limiter's own
 threshold offset, or a limiter whose later stages trip at stage 2's point,
 would be needed, and neither was built.
 
+Two recorded figures moved with the offset as well. In ``make ambient``
+(run build/signoff/ambient), a 2 uA rise over 20 us in the middle of the
+frame now costs the frame at tt (11 bit errors) and ss_cold (13), where the
+old generator, which drew about 12 and 24 nA there against 8.5 nA now, held
+it, and no longer at ff_hot. In a
+15-sample mismatch run of the dark bench at ss_cold (``signoff sim
+signoff/prolux.toml dark --corner ss_cold --samples 15``, extracted), every
+sample rests with rx_pulse low, but the least offset is only 0.66 mV above
+six noise estimates and the mean less three sigma is 0.05 mV. The limiter's
+threshold there spreads with a sigma of about 0.8 mV against 3.8 mV of
+offset from the current, and no row binds mismatch at ss_cold.
+
 1.71 Slicing sweep of the sampling bench in its own deck
 --------------------------------------------------------
 
@@ -1340,4 +1352,7 @@ and the bench refuses a sweep whose log shows such a fallback. At that
 crossing it then crossed once, at 59 mV. At ff, -40 C and 1.62 V the sweep
 took 107 s of wall time, against 119 s for the same deck with the line's
 input free, run side by side, and both crossed at 48 mV. The transient runs
-on the top level without the break source.
+on the top level without the break source. With the sweep in its own deck,
+the width curves of ``make curves`` (run build/signoff/curves_widths) ran
+through every point, ss_cold at 0.45 uA included (entry 1.67), and figure 1
+of the datasheet was redrawn from them.

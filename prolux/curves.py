@@ -66,14 +66,20 @@ def delay_curves(folder, settings):
 
 
 def width_curves(folder, corners=SIGNOFF_CORNERS):
-    """Widest zero and narrowest one in ns against peak photocurrent, a curve a corner."""
+    """Widest zero and narrowest one in ns against peak photocurrent, a curve a
+    corner. A run that lost received pulses prints no widths and is kept as
+    lost (None), so the plot leaves the point out."""
     curves = {}
-    runs = run_figures(folder, ["widest_zero_ns", "narrowest_one_ns"])
+    runs = run_figures(folder, ["missing_edges"])
     for name, figures in runs.items():
         corner = folder_corner(name, corners)
-        curves.setdefault(corner, []).append(
-            (folder_parameter(name, "ipeak"), figures["widest_zero_ns"],
-             figures["narrowest_one_ns"]))
+        if "widest_zero_ns" in figures and "narrowest_one_ns" in figures:
+            widths = (figures["widest_zero_ns"], figures["narrowest_one_ns"])
+        elif figures["missing_edges"] > 0:
+            widths = (None, None)
+        else:
+            raise ValueError(f"{name}: widths missing with no pulse lost")
+        curves.setdefault(corner, []).append((folder_parameter(name, "ipeak"),) + widths)
     return {corner: sorted(points) for corner, points in curves.items()}
 
 
@@ -109,9 +115,10 @@ def plot_delay(curves, path, run):
 def plot_widths(curves, path, run):
     plt, fig, axis = figure("received widths against peak photocurrent")
     for corner, points in curves.items():
-        current = [p[0] * 1e6 for p in points]
-        line, = axis.plot(current, [p[2] for p in points], "o-", label=f"narrowest one, {corner}")
-        axis.plot(current, [p[1] for p in points], "s--", color=line.get_color(),
+        received = [p for p in points if p[1] is not None]
+        current = [p[0] * 1e6 for p in received]
+        line, = axis.plot(current, [p[2] for p in received], "o-", label=f"narrowest one, {corner}")
+        axis.plot(current, [p[1] for p in received], "s--", color=line.get_color(),
                   label=f"widest zero, {corner}")
     axis.axhline(600, color="grey", lw=0.8)
     axis.axhline(1400, color="grey", lw=0.8)

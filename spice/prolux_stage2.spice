@@ -111,7 +111,7 @@ xmnx1   vss          vss          vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 xmnd1   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ diode, 30 nA a unit at tt
 xmno1   s2_in        offset_line  no1     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 7.5 nA at tt
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output, 8.5 nA at tt
 xmno2   no1          offset_line  no2     vss  sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ output
 xmnd2   offset_line  offset_line  vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=8

@@ -42,11 +42,26 @@ def test_delay_curves_sort_by_supply_and_temperature(tmp_path):
 
 def test_width_curves_keep_zero_and_one_apart(tmp_path):
     write_run(tmp_path, "tt_ipeak_9e-07_pedestal_0",
-              "widest_zero_ns = 560.0\nnarrowest_one_ns = 1480.0\n")
+              "widest_zero_ns = 560.0\nnarrowest_one_ns = 1480.0\nmissing_edges = 0\n")
     write_run(tmp_path, "tt_ipeak_4.5e-07_pedestal_0",
-              "widest_zero_ns = 540.0\nnarrowest_one_ns = 1450.0\n")
+              "widest_zero_ns = 540.0\nnarrowest_one_ns = 1450.0\nmissing_edges = 0\n")
     found = curves.width_curves(tmp_path)
     assert found == {"tt": [(4.5e-7, 540.0, 1450.0), (9e-7, 560.0, 1480.0)]}
+
+
+def test_lost_pulses_are_kept_as_lost(tmp_path):
+    write_run(tmp_path, "ff_hot_ipeak_3e-07_pedestal_0",
+              "widest_zero_ns = nan\nnarrowest_one_ns = nan\nmissing_edges = 13\n")
+    write_run(tmp_path, "ff_hot_ipeak_9e-07_pedestal_0",
+              "widest_zero_ns = 430.0\nnarrowest_one_ns = 1330.0\nmissing_edges = 0\n")
+    found = curves.width_curves(tmp_path)
+    assert found == {"ff_hot": [(3e-7, None, None), (9e-7, 430.0, 1330.0)]}
+
+
+def test_widths_missing_with_every_pulse_received_fail(tmp_path):
+    write_run(tmp_path, "tt_ipeak_9e-07_pedestal_0", "widest_zero_ns = 560.0\nmissing_edges = 0\n")
+    with pytest.raises(ValueError):
+        curves.width_curves(tmp_path)
 
 
 def test_missing_figure_or_run_fails(tmp_path):
