@@ -37,6 +37,10 @@ netlists.
 * Start search and 4B/5B decoder in synthesisable SystemVerilog
 * Timed real-number SystemVerilog model for the mote's own simulations
 
+The supply may sit anywhere in its range, but a fast step inside it can
+clock a false rx_pulse and rx_clk edge in the dark, and the effect of a
+supply step during a frame is not characterised.
+
 3 Block diagram
 ===============
 
@@ -138,8 +142,14 @@ so I_off R2 follows V_sw and changes little with process, supply and
 temperature. In the dark, stage 2's output rests 41.6 to 68.9 mV above the
 limiter's threshold (3.9 to 12.6 mV referred to stage 2's input) at every
 crossing of the three processes with -40, 27 and 85 C and 1.62 and 1.98 V
-(dark bench, extracted TIA, stage 2 and delay line). Five starved inverters
-bring the signal to logic levels.
+(dark bench, extracted TIA, stage 2 and delay line). In the fixed-seed
+mismatch runs of the same bench, 30 samples at tt and 15 at each of
+ss_cold and ff_hot, every sample rests with rx_pulse low, with at least
+3.22 mV (tt), 0.66 mV (ss_cold) and 9.04 mV (ff_hot) above six noise
+estimates, so the first light pulse after a dark pause gives an rx_clk
+edge. The ss_cold figure leaves little room for a die beyond those
+samples. Five starved inverters bring the signal to
+logic levels.
 
 A rising edge of rx_pulse sets the launch flip-flop, whose output runs through
 four timing stages, each followed by a sense stage. Each timing stage charges
@@ -536,6 +546,10 @@ The transmitter must meet the following.
 * At least three idle symbols (I, 11111) before J K after the receiver is
   powered, so that the coupling has settled. The benches send three after a
   2 us supply ramp.
+* One idle symbol before J K after a dark pause. Every mismatch sample of
+  section 5 rests with rx_pulse low in the dark, so the first light pulse
+  after a pause is received, but a J K sent straight after a dark pause has
+  not been run.
 * At least two idle symbols after T R. The decoder is clocked only by received
   pulses, so frame_end clears on the next pulse after R. The logic bench ends
   one stream exactly two idle symbols after T R.

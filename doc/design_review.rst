@@ -406,8 +406,8 @@ wall times do not bound their CPU time.
 5. Cases from later runs
 ========================
 
-The table below gives a fault found after the review of the drawn core,
-with its fix and the rows that now cover it.
+The table below gives the faults found after the review of the drawn core,
+with their fixes and the rows that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +424,10 @@ with its fix and the rows that now cover it.
      - critical
      - I_off is I_p / 32 (design notes, entry 1.70).
      - frame_fast_cold and sampling_fast_cold.
+   * - L2
+     - The documents said without condition that rx_pulse rests low in the
+       dark, and nothing of supply steps.
+     - minor
+     - Datasheet sections 2, 5 and 9 and the README give the dark mismatch
+       runs and the supply-step caveat.
+     - dark_offset at tt.
