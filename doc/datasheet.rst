@@ -137,19 +137,18 @@ sources it from its PMOS side. The coupling capacitor removes the ambient
 pedestal. Stage 2, a resistively fed-back inverter, rests at the first limiter
 stage's threshold by construction. A small current drawn from its input,
 I_p / 32 of the delay reference, sets a slicing offset that holds rx_pulse
-low in the dark. I_p is V_sw / R, and R2 is the same resistor type as R,
-so I_off R2 follows V_sw and changes little with process, supply and
-temperature. In the dark, stage 2's output rests 41.6 to 68.9 mV above the
-limiter's threshold (3.9 to 12.6 mV referred to stage 2's input) at every
-crossing of the three processes with -40, 27 and 85 C and 1.62 and 1.98 V
-(dark bench, extracted TIA, stage 2 and delay line). In the fixed-seed
-mismatch runs of the same bench, 30 samples at tt and 15 at each of
-ss_cold and ff_hot, every sample rests with rx_pulse low, with at least
-3.22 mV (tt), 0.66 mV (ss_cold) and 9.04 mV (ff_hot) above six noise
-estimates, so the first light pulse after a dark pause gives an rx_clk
-edge. The ss_cold figure leaves little room for a die beyond those
-samples. Five starved inverters bring the signal to
-logic levels.
+low in the dark. I_p is V_sw / R, and R2 is the same resistor type as R, so I_off R2
+follows V_sw and changes little with process, supply and temperature. In the
+dark, stage 2's output rests 41.6 to 68.9 mV above the limiter's threshold
+(3.9 to 12.6 mV referred to stage 2's input) at every crossing of the three
+processes with -40, 27 and 85 C and 1.62 and 1.98 V (dark bench, extracted
+TIA, stage 2 and delay line). In the fixed-seed mismatch runs of the same
+bench, 30 samples at tt and 15 at each of ss_cold and ff_hot, every sample
+rests with rx_pulse low, with at least 3.22 mV (tt), 0.66 mV (ss_cold) and
+9.04 mV (ff_hot) above six noise estimates, so the first light pulse after a
+dark pause gives an rx_clk edge. The ss_cold figure leaves little room for a
+die beyond those samples. Five starved inverters bring the signal to logic
+levels.
 
 A rising edge of rx_pulse sets the launch flip-flop, whose output runs through
 four timing stages, each followed by a sense stage. Each timing stage charges

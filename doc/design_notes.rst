@@ -1251,19 +1251,19 @@ sampling_fast_cold were added first and missed on that circuit.
 
 The cause was the offset generator of entry 1.63, I_p / 4 less I_c / 2 plus
 I_c / 20. Its weights were fitted at tt, ss_cold and ff_hot only, where
-process and temperature move together. I_p = V_sw / R falls with
-temperature and the core current rises, so their difference is a steep
-function of temperature alone. The dark bench at the eighteen crossings of
-the three processes with -40, 27 and 85 C and 1.62 and 1.98 V (``signoff
-sim ... dark --samples 0``, extracted) gave 27 to 33 nA of offset current at
--40 C and -5.0 to 1.5 nA at 85 C, whatever the process. The sampling bench
-read stage 2's output 115 to 125 mV above the limiter threshold at -40 C
-and -3 to 23 mV at 85 C. Fast transistors at -40 C meet the largest offset
-with the smallest stage 2 gain (5.6 against 7.8 at tt), so the slicing
-level sat near 60 % of the pulse there. At 85 C the offset was too small
-instead. The dark margin above six noise estimates was -1.58 mV at ss and
-85 C, 1.98 V, and -1.49 and -1.19 mV at tt and 85 C, so rx_pulse could
-rise in the dark at those crossings.
+process and temperature move together. I_p = V_sw / R falls with temperature
+and the core current rises, so their difference is a steep function of
+temperature alone. The dark bench at the eighteen crossings of the three
+processes with -40, 27 and 85 C and 1.62 and 1.98 V (``signoff sim ... dark
+--samples 0``, extracted) gave 27 to 33 nA of offset current at -40 C and
+-5.0 to 1.5 nA at 85 C, whatever the process. The sampling bench read stage
+2's output 115 to 125 mV above the limiter threshold at -40 C and -3 to 23
+mV at 85 C. Fast transistors at -40 C meet the largest offset with the
+smallest stage 2 gain (5.6 against 7.8 at tt), so the slicing level sat near
+60 % of the pulse there. At 85 C the offset was too small instead. The dark
+margin above six noise estimates was -1.58 mV at ss and 85 C, 1.98 V, and
+-1.49 and -1.19 mV at tt and 85 C, so rx_pulse could rise in the dark at
+those crossings.
 
 The offset band was swept at the twelve crossings of the three processes
 with -40 and 85 C and both supply limits (``make offset-band`` with the
@@ -1272,21 +1272,21 @@ received widths move by 3 to 8 ns for each nA of offset current. At -40 C
 the widths are centred on t_d at 14 to 22 nA, while at 85 C and 1.98 V every
 nA shortens the ones, by 35 to 56 ns a nA above 12 nA with fast transistors.
 A current that neither changes sign nor grows several-fold with temperature,
-and falls a little towards 85 C, therefore holds every crossing. I_off is now I_p / 32, drawn by one mirror of eight diode
-units and four output units in series, interleaved in one row between
-dummies. It falls by 15 to 23 % from -40 to 85 C, and
-I_off R2 keeps a fixed share of V_sw because R2 and R are both res_high_po.
-The core unit sent to stage 2, its turnaround mirror, the PMOS return
-mirror and the trim units are gone, and stage 2 was redrawn (DRC and LVS
-clean, antenna check 0).
+and falls a little towards 85 C, therefore holds every crossing. I_off is
+now I_p / 32, drawn by one mirror of eight diode units and four output units
+in series, interleaved in one row between dummies. It falls by 15 to 23 %
+from -40 to 85 C, and I_off R2 keeps a fixed share of V_sw because R2 and R
+are both res_high_po. The core unit sent to stage 2, its turnaround mirror,
+the PMOS return mirror and the trim units are gone, and stage 2 was redrawn
+(DRC and LVS clean, antenna check 0).
 
-On the extracted core, the offset current is 7.3 to 10.2 nA at the
-eighteen crossings, stage 2's output rests 41.6 to 68.9 mV above the
-limiter threshold, and the dark margin above six noise estimates is 2.89 to
-11.08 mV (dark bench, as above). The sampling margins at the twelve
-crossings of the three processes with -40 and 85 C and both supply limits
-are given in the table below (sampling bench, extracted, trim code of the
-process at 27 C and 1.8 V).
+On the extracted core, the offset current is 7.3 to 10.2 nA at the eighteen
+crossings, stage 2's output rests 41.6 to 68.9 mV above the limiter
+threshold, and the dark margin above six noise estimates is 2.89 to 11.08 mV
+(dark bench, as above). The sampling margins at the twelve crossings of the
+three processes with -40 and 85 C and both supply limits are given in the
+table below (sampling bench, extracted, trim code of the process at 27 C and
+1.8 V).
 
 ==========  ==================  ==================  ==================  ==================
 Process     -40 C, 1.62 V (ns)  -40 C, 1.98 V (ns)  85 C, 1.62 V (ns)   85 C, 1.98 V (ns)
@@ -1300,42 +1300,42 @@ The figures in parentheses are those of the old generator. Its run at ff,
 -40 C and 1.98 V gave no figure (entry 1.71). Over 2 uA of pedestal, ff at
 -40 C gives 373.9 and 419.6 ns, and the frame decodes with 0 bit errors at
 both supplies with and without the pedestal. The hot crossings at 1.98 V
-lose 30 to 70 ns against the old generator, which drew no current there.
+lose 37 to 73 ns against the old generator, which drew -5.0 to -2.8 nA
+there.
 
 The stretch row at 0.45 uA, met at every corner with the old generator, is
-missed at ff_hot with the new one (50 bit errors, no byte decoded, whole
-run on fc26695), and still met at tt and ss_cold. At ff_hot the limiter's
+missed at ff_hot with the new one (50 bit errors, no byte decoded, whole run
+on fc26695), and still met at tt and ss_cold. At ff_hot the limiter's
 threshold lies 7.27 mV below stage 2's trip point with no offset current
 (dark bench, extracted), and at 0.45 uA the narrowest one stays above t_d
 only up to about 8 mV in all: 1.313 us at 6.1 mV, 1.212 us at 8.1 mV and
 0.782 us at 10.1 mV (``make offset-band CORNER=ff_hot`` at 0.45 uA,
-schematic). The old generator drew -5.0 nA there, for 3.95 mV in all, and
-a 15-sample mismatch run of the old circuit at ff_hot, not repeated for
-these notes, had two samples resting with rx_pulse high in the dark. The
-same run on the new circuit keeps rx_pulse at 0.20 mV or less in every
-sample, with 9.04 mV or more above six noise estimates (``signoff sim
-signoff/prolux.toml dark --corner ff_hot --samples 15``, extracted). I_p /
-32 adds about 5.3 mV. Holding that
-row needs no more than about 1 nA at ff_hot, while dark_offset needs about
-6 nA or more at tt, whose mismatch sigma is near 0.9 mV. A share of I_p
-changes by only 0.89 from tt to ff_hot, and a signed sum of I_p and the
-core current cannot tell ff_hot from tt or ss at 85 C (I_p over the core
-current is 1.64, 1.69 and 1.73 there at 1.98 V), so it would bring back the
-dark margins near zero at 85 C. A current that tracks the limiter's own
-threshold offset, or a limiter whose later stages trip at stage 2's point,
-would be needed, and neither was built.
+schematic). The old generator drew -5.0 nA there, for 3.95 mV in all, and a
+15-sample mismatch run of the old circuit at ff_hot, not repeated for these
+notes, had two samples resting with rx_pulse high in the dark. The same run
+on the new circuit keeps rx_pulse at 0.20 mV or less in every sample, with
+9.04 mV or more above six noise estimates (``signoff sim signoff/prolux.toml
+dark --corner ff_hot --samples 15``, extracted). I_p / 32 adds about 5.3 mV.
+Holding that row needs no more than about 1 nA at ff_hot, while dark_offset
+needs about 6 nA or more at tt, whose mismatch sigma is near 0.9 mV. A share
+of I_p changes by a factor of only 0.89 from tt to ff_hot, and a signed sum
+of I_p and the core current cannot tell ff_hot from tt or ss at 85 C (I_p
+over the core current is 1.64, 1.69 and 1.73 there at 1.98 V), so it would
+bring back the dark margins near zero at 85 C. A current that tracks the
+limiter's own threshold offset, or a limiter whose later stages trip at
+stage 2's point, would be needed, and neither was built.
 
-Two recorded figures moved with the offset as well. In ``make ambient``
-(run build/signoff/ambient), a 2 uA rise over 20 us in the middle of the
-frame now costs the frame at tt (11 bit errors) and ss_cold (13), where the
-old generator, which drew about 12 and 24 nA there against 8.5 nA now, held
-it, and no longer at ff_hot. In a
-15-sample mismatch run of the dark bench at ss_cold (``signoff sim
-signoff/prolux.toml dark --corner ss_cold --samples 15``, extracted), every
-sample rests with rx_pulse low, but the least offset is only 0.66 mV above
-six noise estimates and the mean less three sigma is 0.05 mV. The limiter's
-threshold there spreads with a sigma of about 0.8 mV against 3.8 mV of
-offset from the current, and no row binds mismatch at ss_cold.
+Two recorded figures moved with the offset as well. In ``make ambient`` (run
+build/signoff/ambient), a 2 uA rise over 20 us in the middle of the frame
+now costs the frame at tt (11 bit errors) and ss_cold (13), where the old
+generator, which drew about 12 and 24 nA there against 8.5 nA now, held it,
+and no longer at ff_hot. In a 15-sample mismatch run of the dark bench at
+ss_cold (``signoff sim signoff/prolux.toml dark --corner ss_cold --samples
+15``, extracted), every sample rests with rx_pulse low, but the least offset
+is only 0.66 mV above six noise estimates and the mean less three sigma is
+0.05 mV. The limiter's threshold there spreads with a sigma of about 0.8 mV
+against 3.8 mV of offset from the current, and no row binds mismatch at
+ss_cold.
 
 1.71 Slicing sweep of the sampling bench in its own deck
 --------------------------------------------------------

@@ -33,12 +33,11 @@ edge. Its reference makes I_p = V_sw / R and I_n = (VDD - V_sw) / R from a
 replica of the sense stage, so that each timing stage takes R C, and the trim
 selects binary-weighted MIM units. The replica, the diodes and the followers
 are drawn in the line beside its source units, and the three resistors sit in
-prolux_bias. Stage 2 draws a small offset current
-from its input, I_p / 32, which holds rx_pulse low in the dark, in every
-sample of the dark bench's mismatch runs (30 at tt, 15 at ss_cold and at
-ff_hot). The
-reference sends it one unit of I_p, which stage 2 takes into a diode of its
-own, drawn interleaved with the mirror's output units between dummies.
+prolux_bias. Stage 2 draws a small offset current from its input, I_p / 32,
+which holds rx_pulse low in the dark, in every sample of the dark bench's
+mismatch runs (30 at tt, 15 at ss_cold and at ff_hot). The reference sends it
+one unit of I_p, which stage 2 takes into a diode of its own, drawn
+interleaved with the mirror's output units between dummies.
 
 The TIA, stage 2 and the delay line are drawn by klayout.db scripts and are
 simulated from their extracted netlists. Each is covered by a met5 light
