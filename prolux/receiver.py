@@ -82,6 +82,14 @@ def stream(payload_bits):
 BYPASS = ".options bypass=1"
 
 
+def instance(code):
+    """The macro with its trim ties and the decoder's loads on its outputs."""
+    trims = ["vdd" if (code >> k) & 1 else "0" for k in range(3)]
+    return (f"xrx     vdd 0 pd {trims[0]} {trims[1]} {trims[2]} rx_pulse rx_clk rx_data prolux_rx\n"
+            f"clogic_clk  rx_clk  0 {CLOCK_LOAD}\n"
+            f"clogic_data rx_data 0 {DATA_LOAD}")
+
+
 def deck(title, corner, bits, ipeak, pedestal, code, control, extra="", top=None, ambient=None):
     """Receiver, photodiode model, supply ramp, light and trim ties. An
     ambient given as (time, current) points takes the pedestal's place."""
@@ -91,7 +99,6 @@ def deck(title, corner, bits, ipeak, pedestal, code, control, extra="", top=None
         pwl, starts = light_pwl(bits, FIRST_PULSE, ipeak, pedestal)
     else:
         pwl, starts = light_over_ambient(bits, FIRST_PULSE, ipeak, ambient)
-    trims = ["vdd" if (code >> k) & 1 else "0" for k in range(3)]
     stop = starts[-1] + linecode.BIT_PERIOD
     text = f"""* {title}
 {header}
@@ -106,9 +113,7 @@ xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
 iph     pd 0 pwl({pwl})
 
 * receiver
-xrx     vdd 0 pd {trims[0]} {trims[1]} {trims[2]} rx_pulse rx_clk rx_data prolux_rx
-clogic_clk  rx_clk  0 {CLOCK_LOAD}
-clogic_data rx_data 0 {DATA_LOAD}
+{instance(code)}
 {extra}
 .save v(rx_pulse) v(rx_clk) v(rx_data) i(vdd)
 

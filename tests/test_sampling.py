@@ -76,9 +76,7 @@ def test_sweep_log_with_a_transient_fallback_fails():
 
 def test_sweep_deck_is_dark_and_spans_the_break(tmp_path):
     from prolux.benches.sampling import sweep_deck
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-    deck = sweep_deck({"header": header, "netlist": tmp_path / "cells.spice"}, 5, tmp_path / "top.spice")
+    deck = sweep_deck(".param vdd=1.8\n", tmp_path / "cells.spice", 5, tmp_path / "top.spice")
     assert f"dc v.xrx.vslice {-SWEEP} {SWEEP} 2m" in deck
     assert "iph" not in deck
     assert "xrx     vdd 0 pd vdd 0 vdd rx_pulse" in deck

@@ -25,20 +25,16 @@ def held_top(folder):
     return path
 
 
-def sweep_deck(corner, code, top):
+def sweep_deck(header, netlist, code, top):
     """Dark receiver at its final supply, swept at the break source."""
-    header = open(corner["header"]).read()
-    trims = ["vdd" if (code >> k) & 1 else "0" for k in range(3)]
     return f"""* sampling bench, slicing sweep
 {header}
-.include {corner['netlist']}
+.include {netlist}
 .include {top}
 
 vdd     vdd 0 dc {{vdd}}
 xpd     0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=2510 perim=200.4
-xrx     vdd 0 pd {trims[0]} {trims[1]} {trims[2]} rx_pulse rx_clk rx_data prolux_rx
-clogic_clk  rx_clk  0 {receiver.CLOCK_LOAD}
-clogic_data rx_data 0 {receiver.DATA_LOAD}
+{receiver.instance(code)}
 .save v(rx_pulse)
 
 .control
@@ -90,7 +86,7 @@ def main():
     # The sweep runs alone. After the transient, a failed sweep point fell
     # back to a transient operating point with the line's flip-flops free,
     # and rx_pulse crossed several times at fast transistors and -40 C.
-    log = spice.run(sweep_deck(corner, code, held_top(folder)), folder, "slicing")
+    log = spice.run(sweep_deck(header, corner["netlist"], code, held_top(folder)), folder, "slicing")
     check_sweep_log(log)
 
     time, (pulse, clock) = spice.read_table(folder / "pulses.txt", 2)
