@@ -793,10 +793,10 @@ bench of that run (its orfs folder) and from ``make synth``.
 =======================
 
 Every binding row of the specification and of the project is met in the
-run of section 6.1. signoff/pending lists one item, the antenna check that
-signoff does not make. It is stated here with the stretch row that is
-missed and the other points that rest on estimates or hold with little
-room.
+run of section 6.1. signoff/pending lists two items, the antenna check that
+signoff does not make and the stretch row that is missed at ff_hot. Both
+are stated here with the other points that rest on estimates or hold with
+little room.
 
 * The stretch row at 0.45 uA peak is missed at ff_hot, where the frame
   decodes no byte (50 bit errors). It is met at tt and ss_cold. At ff_hot

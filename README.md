@@ -194,5 +194,6 @@ Each table below was generated from the report of the run named above it. The st
 ## 5 Open items
 
 Every row of the specification that is not met yet, and every part not built
-yet, is listed with its reason in `signoff/pending`. The stretch row at
-0.45 uA, which gates nothing, is missed at ff_hot (datasheet, section 15).
+yet, is listed with its reason in `signoff/pending`, the stretch row at
+0.45 uA among them, which gates nothing and is missed at ff_hot (datasheet,
+section 15).
